@@ -1,0 +1,69 @@
+# ==============================================================================
+# startup.tcl    settling of the doubler after a supply ramp
+# ==============================================================================
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require bench
+package require measure
+
+set ramp   1e-6
+set stop   6.5e-6
+set period $::bench::period
+
+set corner [::bench::corner]
+set code   [::bench::code_for $corner]
+set vdd    [dict get $corner vdd]
+
+# ------------------------------------------------------------------------------
+# Supply ramp from zero, crystal already running
+# ------------------------------------------------------------------------------
+proc startup_deck {corner code ramp stop step} {
+    set body [::bench::code_sources $code]
+    append body [string map [list @STOP@ $stop @STEP@ $step] {
+Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)
+Rsine sine clk_in 1k
+
+.control
+save v(clk_out)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata clk_out.txt v(clk_out)
+.endc
+}]
+    set supply [format "Vdd  vdd  0 pwl(0 0 %g {vdd})" $ramp]
+    return [::bench::top_deck $corner "doubler start-up" 0.8 $body $supply]
+}
+::bench::run_stepped $corner startup [list startup_deck $corner $code $ramp $stop]
+
+# ------------------------------------------------------------------------------
+# Last bad output cycle
+# ------------------------------------------------------------------------------
+# A cycle is bad when its period is off T/2 by more than 10 % or its duty
+# is outside 48 to 52 %. A run that ends without edges counts as bad to its end.
+set wave  [::measure::read_wave [file join [dict get $corner dir] clk_out.txt]]
+set edges [::measure::edges [dict get $wave t] [dict get $wave v] [expr {$vdd/2}]]
+set rises [dict get $edges rise]
+set falls [dict get $edges fall]
+
+set last_bad $ramp
+set previous $ramp
+foreach rise $rises {
+    if {$rise <= $ramp} continue
+    set high ""
+    foreach fall $falls {
+        if {$fall > $previous} { set high $fall; break }
+    }
+    set cycle [expr {$rise - $previous}]
+    set bad [expr {abs($cycle - $period/2) > 0.1*$period/2}]
+    if {$high eq "" || $high >= $rise} {
+        set bad 1
+    } elseif {!$bad} {
+        set duty [expr {100.0*($high - $previous)/$cycle}]
+        set bad [expr {$duty < 48.0 || $duty > 52.0}]
+    }
+    if {$bad} { set last_bad $rise }
+    set previous $rise
+}
+if {$stop - $previous > 0.6*$period} {
+    set last_bad $stop
+}
+
+::bench::report settle_us [expr {($last_bad - $ramp)*1e6}]
