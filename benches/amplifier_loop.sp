@@ -25,9 +25,9 @@ ac dec 50 1k 100g
 let loop  = -v(bias)/v(bias_fb)
 let mag   = db(loop)
 let phase = 180*cph(loop)/pi
-meas ac dc_gain_db find mag at=1k
-meas ac f_unity when mag=0 fall=1
-meas ac phase_unity find phase when mag=0 fall=1
+meas ac dc_gain_db find mag at=1k > /dev/null
+meas ac f_unity when mag=0 fall=1 > /dev/null
+meas ac phase_unity find phase when mag=0 fall=1 > /dev/null
 let phase_margin_deg = 180 + phase_unity
 let unity_gain_mhz   = f_unity/1e6
 echo "dc_gain_db = $&dc_gain_db"

@@ -43,23 +43,23 @@ run
 * edge of sq before it.
 let sqn   = v(sq) - v(vdd)/2
 let quadn = v(quad) - v(vdd)/2
-meas tran vb      avg v(bias)     from=0.375u to=0.625u
-meas tran trimax  max v(xdut.tri) from=0.375u to=0.625u
-meas tran trimin  min v(xdut.tri) from=0.375u to=0.625u
+meas tran vb      avg v(bias)     from=0.375u to=0.625u > /dev/null
+meas tran trimax  max v(xdut.tri) from=0.375u to=0.625u > /dev/null
+meas tran trimin  min v(xdut.tri) from=0.375u to=0.625u > /dev/null
 let gerr = v(xdut.gate) - vb
 
-meas tran t_sq_r  when sqn=0   rise=1 td=0.375u
-meas tran t_sq_f  when sqn=0   fall=1 td=0.40625u
-meas tran t_sq_r2 when sqn=0   rise=2 td=0.375u
-meas tran t_g_r   when gerr=0  rise=1 td=0.375u
-meas tran t_g_f   when gerr=0  fall=1 td=0.40625u
-meas tran t_q_r   when quadn=0 rise=1 td=0.375u
-meas tran t_q_f   when quadn=0 fall=1 td=0.40625u
-meas tran t_q_r2  when quadn=0 rise=2 td=0.375u
+meas tran t_sq_r  when sqn=0   rise=1 td=0.375u > /dev/null
+meas tran t_sq_f  when sqn=0   fall=1 td=0.40625u > /dev/null
+meas tran t_sq_r2 when sqn=0   rise=2 td=0.375u > /dev/null
+meas tran t_g_r   when gerr=0  rise=1 td=0.375u > /dev/null
+meas tran t_g_f   when gerr=0  fall=1 td=0.40625u > /dev/null
+meas tran t_q_r   when quadn=0 rise=1 td=0.375u > /dev/null
+meas tran t_q_f   when quadn=0 fall=1 td=0.40625u > /dev/null
+meas tran t_q_r2  when quadn=0 rise=2 td=0.375u > /dev/null
 let damp = deriv(v(xdut.amp))
-meas tran slope_f find damp when gerr=0 rise=1 td=0.375u
+meas tran slope_f find damp when gerr=0 rise=1 td=0.375u > /dev/null
 let idd = -i(vdut)
-meas tran iavg    avg idd from=0.375u to=0.5u
+meas tran iavg    avg idd from=0.375u to=0.5u > /dev/null
 
 * ------------------------------------------------------------------------------
 * Figures
