@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Coupling and bias
 * ------------------------------------------------------------------------------
-* high-pass time constant 0.74 us, 0.60 us with bcs passives
-XC1  in  gate  cap_cmim  w=31.6u  l=31.6u   ; 1.5 pF, passes 94 % of the sine to the gates
+* High-pass time constant 0.25 us. Its phase lead moves both edges of sq
+* alike, so it costs no duty, and a short one settles within the start-up time.
+XC1  in  gate  cap_cmim  w=18.2u  l=18.2u   ; 0.5 pF, passes about 89 % of the sine to the gates
 XR1  bias  gate  vss  rppd  w=0.5u  l=960u  b=0   ; 0.49 MOhm, 1920 squares
 Cgate  gate  vss  5f   ; wire from plate and resistor to the gates
 

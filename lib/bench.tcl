@@ -167,13 +167,13 @@ proc ::bench::run_deck {corner name text} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    if {$status} {
-        error "bench: ngspice failed on $deck ($message); see $log"
-    }
     foreach line [split $output \n] {
         if {[regexp {^\s*(Error|ERROR)\b|simulation aborted|Timestep too small|doAnalyses:} $line]} {
-            error "bench: ngspice reported '$line' on $deck; see $log"
+            error "bench: ngspice reported '[string trim $line]' on $deck; see $log"
         }
+    }
+    if {$status} {
+        error "bench: ngspice failed on $deck ($message); see $log"
     }
     return $output
 }

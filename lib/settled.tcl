@@ -7,7 +7,7 @@ package require measure
 
 namespace eval ::settled {
     # Cycles run after the settled start, before the measured window.
-    variable lead_cycles 16
+    variable lead_cycles 32
 }
 
 # ------------------------------------------------------------------------------
