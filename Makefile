@@ -11,7 +11,8 @@ TRIM_AT  := --at temp=27 --at vdd=1.2
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: unit signoff pending
+test:
+	tclsh tests/all.tcl
 
 unit:
 	tclsh tests/run.tcl

@@ -56,8 +56,11 @@ whole-circuit bench now lists the five leaves.
 Some whole-circuit runs stopped at 21 ns with "Timestep too small" at
 ``clk_in`` for one set of start levels, and passed with start levels a few
 microvolts away or with another maximum step. Gear integration and a tighter
-``reltol`` did not help. Runs now start at a 0.5 ns maximum step and are
-retried at 0.3 ns and 0.2 ns on that error alone.
+``reltol`` did not help. Runs now start at a 0.3 ns maximum step and are
+retried at 0.2 ns and 0.1 ns on that error alone. The first version of the
+retry never fired, because ngspice exits non-zero on this error and the bench
+reported only the exit status. The log is now read for the error before the
+status is judged.
 
 3.3 Unsettled windows
 ---------------------
@@ -69,8 +72,19 @@ replica's bias, so the mean of sq that it measured was wrong. The amplifier
 outputs started at their DC level for the forced input, which put the wrong
 charge on their gate-drain capacitance. The squarer's 0.74 us coupling
 high-pass then carried a 3 mV start error into the window. The start now uses
-the sample's own biases, two short estimation passes, initial conditions on
-the amplifier outputs and a lead of 16 input periods before the window.
+the sample's own biases, two short estimation passes and initial conditions
+on the amplifier outputs. A start error of about 2 mV on the squarer's
+coupling node remains, because the rppd's own distributed capacitance starts
+without its steady ripple each time. The squarer's coupling capacitor was cut
+from 1.5 pF to 0.5 pF (0.25 us), which its duty does not depend on,  A slower
+component remains, an alternation of about 0.65 points at 1.3 us that decays
+with a time constant near 2 us, seen as a drift of the delay element's
+coupling node of a few tenths of a millivolt. Its source is not found yet.
+With the window 16 or 32 input periods after the start the measurement
+still refused the run (0.35 and 0.27 points between its first and last eight
+periods), so the window now opens 64 input periods (4 us) after the start.
+That makes a whole-circuit run about three times longer than the 90 s aimed
+for.
 
 3.4 Measures printed as figures
 -------------------------------
@@ -85,6 +99,12 @@ previous plot and were not found after it. The delay line's bench destroys
 all plots at the end of each pass, which keeps its vectors in the constant
 plot. In the whole-circuit decks the replica biases from the operating point
 are kept in shell variables (``set``) for the same reason.
+
+3.6 Start-up slower than 5 us
+-----------------------------
+With the squarer's 0.74 us coupling high-pass the doubler took 5.48 us after
+the supply ramp to hold every cycle within 48 to 52 %, missing the
+specification's 5 us. With 0.25 us it takes 4.36 us.
 
 4. Delay line
 =============

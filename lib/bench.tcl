@@ -223,12 +223,12 @@ proc ::bench::netlist_hash {{cells ""}} {
 # another, so such a run is tried again with smaller ones. make_deck is a
 # command prefix that takes the maximum step and returns the deck.
 proc ::bench::run_stepped {corner name make_deck} {
-    foreach step {0.5n 0.3n 0.2n} {
+    foreach step {0.3n 0.2n 0.1n} {
         set deck [{*}$make_deck $step]
         if {![catch {run_deck $corner $name $deck} output]} {
             return $output
         }
-        if {![string match "*Timestep too small*" $output] || $step eq "0.2n"} {
+        if {![string match "*Timestep too small*" $output] || $step eq "0.1n"} {
             error $output
         }
         puts stderr "bench: $name stopped at a $step maximum step, trying a smaller one"

@@ -7,7 +7,7 @@ package require measure
 
 namespace eval ::settled {
     # Cycles run after the settled start, before the measured window.
-    variable lead_cycles 32
+    variable lead_cycles 64
 }
 
 # ------------------------------------------------------------------------------
@@ -31,7 +31,7 @@ namespace eval ::settled {
     variable outputs {xtop.amp_out xtop.xdelay.amp}
 }
 
-proc ::settled::control {stop save {step 0.5n}} {
+proc ::settled::control {stop save {step 0.3n}} {
     variable coupled
     variable integrator
     variable outputs
