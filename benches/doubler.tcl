@@ -12,8 +12,13 @@ foreach {option value} $argv {
     }
 }
 
-set corner [::bench::corner]
-set code   [::bench::code_for $corner]
+if {[catch {
+    set corner [::bench::corner]
+    set code   [::bench::code_for $corner]
+} message]} {
+    puts stderr "doubler.tcl: $message"
+    exit 1
+}
 
 if {[catch {::settled::run $corner $code $amplitude 32 doubler} figures options]} {
     puts stderr "doubler.tcl: $figures"

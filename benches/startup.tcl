@@ -9,8 +9,13 @@ set ramp   1e-6
 set stop   6.5e-6
 set period $::bench::period
 
-set corner [::bench::corner]
-set code   [::bench::code_for $corner]
+if {[catch {
+    set corner [::bench::corner]
+    set code   [::bench::code_for $corner]
+} message]} {
+    puts stderr "startup.tcl: $message"
+    exit 1
+}
 set vdd    [dict get $corner vdd]
 
 # ------------------------------------------------------------------------------

@@ -4,8 +4,13 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require settled
 
-set corner [::bench::corner]
-set code   [::bench::code_for $corner]
+if {[catch {
+    set corner [::bench::corner]
+    set code   [::bench::code_for $corner]
+} message]} {
+    puts stderr "trim_range.tcl: $message"
+    exit 1
+}
 
 foreach dly {0 15} {
     dict set code dly $dly

@@ -7,8 +7,13 @@ package require settled
 # Sixteen cycles, so that the settling check compares two separate windows.
 set cycles 16
 
-set corner [::bench::corner]
-set typical [::bench::code_for [dict create process tt res typ cap typ]]
+if {[catch {
+    set corner [::bench::corner]
+    set typical [::bench::code_for [dict create process tt res typ cap typ]]
+} message]} {
+    puts stderr "untrimmed.tcl: $message"
+    exit 1
+}
 
 if {[catch {::settled::run $corner $typical 0.8 $cycles untrimmed} figures]} {
     puts stderr "untrimmed.tcl: $figures"

@@ -96,18 +96,21 @@ following table.
        2.4 to 3.2 mV/ns of triangle slope, 1 mV moves alternate crossings
        oppositely by 0.3 to 0.4 ns, which no code removes.
      - High
-     - Open. The planned fix is a slow loop that holds the mean of
-       ``quad`` at VDD/2, since a correct ``quad`` is always at 50 %. It
-       is listed in ``signoff/pending``.
+     - Open. The case holds: 30 fixed-seed samples at tt gave worst-cycle
+       errors from -18.6 to +24.9 points, 38 points at 3 sigma. The planned
+       fix is a slow loop that holds the mean of ``quad`` at VDD/2, since a
+       correct ``quad`` is always at 50 %. It is listed in
+       ``signoff/pending``.
      - ``untrimmed_duty_3sigma`` row (mismatch, fixed seeds)
    * - The untrimmed bench could measure before a sample's bias settled,
        because it started from the nominal circuit's levels and compared
        overlapping windows.
      - High
      - Every whole-circuit run starts from its own sample's levels (the
-       replica bias from its operating point, the integrator's mean and
-       shape from a first short pass). The untrimmed bench runs 16 cycles,
-       and the settling check compares the first and last eight input
-       periods, odd and even output cycles apart.
+       replica biases from its operating point, the integrator's mean and
+       the coupling nodes' shapes from two short passes) and runs 4 us,
+       about 6.7 τ_hp, before the window. The untrimmed bench measures 16
+       cycles, and the settling check compares the first and last eight
+       input periods, odd and even output cycles apart.
      - ``untrimmed`` bench, measurement test on a wave whose odd cycles
        alone drift
