@@ -12,13 +12,7 @@ foreach {option value} $argv {
     }
 }
 
-if {[catch {
-    set corner [::bench::corner]
-    set code   [::bench::code_for $corner]
-} message]} {
-    puts stderr "doubler.tcl: $message"
-    exit 1
-}
+lassign [::bench::start doubler.tcl] corner code
 
 if {[catch {::settled::run $corner $code $amplitude 32 doubler} figures options]} {
     puts stderr "doubler.tcl: $figures"

@@ -9,13 +9,7 @@ set ramp   1e-6
 set stop   6.5e-6
 set period $::bench::period
 
-if {[catch {
-    set corner [::bench::corner]
-    set code   [::bench::code_for $corner]
-} message]} {
-    puts stderr "startup.tcl: $message"
-    exit 1
-}
+lassign [::bench::start startup.tcl] corner code
 set vdd    [dict get $corner vdd]
 
 # ------------------------------------------------------------------------------

@@ -4,13 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require settled
 
-if {[catch {
-    set corner [::bench::corner]
-    set code   [::bench::code_for $corner]
-} message]} {
-    puts stderr "trim_range.tcl: $message"
-    exit 1
-}
+lassign [::bench::start trim_range.tcl] corner code
 
 foreach dly {0 15} {
     dict set code dly $dly

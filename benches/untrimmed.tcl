@@ -7,13 +7,7 @@ package require settled
 # Sixteen cycles, so that the settling check compares two separate windows.
 set cycles 16
 
-if {[catch {
-    set corner [::bench::corner]
-    set typical [::bench::code_for [dict create process tt res typ cap typ]]
-} message]} {
-    puts stderr "untrimmed.tcl: $message"
-    exit 1
-}
+lassign [::bench::start untrimmed.tcl 1] corner typical
 
 if {[catch {::settled::run $corner $typical 0.8 $cycles untrimmed} figures]} {
     puts stderr "untrimmed.tcl: $figures"

@@ -234,3 +234,23 @@ proc ::bench::run_stepped {corner name make_deck} {
         puts stderr "bench: $name stopped at a $step maximum step, trying a smaller one"
     }
 }
+
+# ------------------------------------------------------------------------------
+# Bench start
+# ------------------------------------------------------------------------------
+# The corner and its code, or the typical code where typical is set. A bench
+# that cannot have them stops with the reason.
+proc ::bench::start {name {typical 0}} {
+    if {[catch {
+        set corner [corner]
+        set key $corner
+        if {$typical} {
+            set key [dict create process tt res typ cap typ]
+        }
+        set code [code_for $key]
+    } message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+    return [list $corner $code]
+}
