@@ -9,76 +9,76 @@
 * ------------------------------------------------------------------------------
 * Eight equal rppd segments, 13.75 kOhm each. The narrow strip keeps the
 * resistor's own capacitance, which delays the triangle, near 10 fF.
-XRI1 in  ri1 vss rppd w=0.5u l=26.9u b=0
-XRI2 ri1 ri2 vss rppd w=0.5u l=26.9u b=0
-XRI3 ri2 ri3 vss rppd w=0.5u l=26.9u b=0
-XRI4 ri3 ri4 vss rppd w=0.5u l=26.9u b=0
-XRI5 ri4 ri5 vss rppd w=0.5u l=26.9u b=0
-XRI6 ri5 ri6 vss rppd w=0.5u l=26.9u b=0
-XRI7 ri6 ri7 vss rppd w=0.5u l=26.9u b=0
-XRI8 ri7 tri vss rppd w=0.5u l=26.9u b=0
+XRI1 in  ri1 vss rppd w=0.5u l=26.9u b=0   ; 13.75 kOhm, 54 squares
+XRI2 ri1 ri2 vss rppd w=0.5u l=26.9u b=0   ; same unit
+XRI3 ri2 ri3 vss rppd w=0.5u l=26.9u b=0   ; same unit
+XRI4 ri3 ri4 vss rppd w=0.5u l=26.9u b=0   ; same unit
+XRI5 ri4 ri5 vss rppd w=0.5u l=26.9u b=0   ; same unit
+XRI6 ri5 ri6 vss rppd w=0.5u l=26.9u b=0   ; same unit
+XRI7 ri6 ri7 vss rppd w=0.5u l=26.9u b=0   ; same unit
+XRI8 ri7 tri vss rppd w=0.5u l=26.9u b=0   ; same unit
 
 * Four 0.5 pF cmim units.
-XCI1 tri vss cap_cmim w=18.2u l=18.2u
-XCI2 tri vss cap_cmim w=18.2u l=18.2u
-XCI3 tri vss cap_cmim w=18.2u l=18.2u
-XCI4 tri vss cap_cmim w=18.2u l=18.2u
+XCI1 tri vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit
+XCI2 tri vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit
+XCI3 tri vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit
+XCI4 tri vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit
 
 * ------------------------------------------------------------------------------
 * Coupling high-pass, tau_hp = 1 pF x 600 kOhm = 0.6 us
 * ------------------------------------------------------------------------------
 * Same 0.5 pF unit as the integrator so both sit in one array.
-XCC1 tri gate cap_cmim w=18.2u l=18.2u
-XCC2 tri gate cap_cmim w=18.2u l=18.2u
+XCC1 tri gate cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit, 1 pF with XCC2
+XCC2 tri gate cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit
 
 * Eight 75 kOhm segments; narrow strip keeps the area down, matching is not needed here.
-XRB1 bias rb1  vss rppd w=0.5u l=147u b=0
-XRB2 rb1  rb2  vss rppd w=0.5u l=147u b=0
-XRB3 rb2  rb3  vss rppd w=0.5u l=147u b=0
-XRB4 rb3  rb4  vss rppd w=0.5u l=147u b=0
-XRB5 rb4  rb5  vss rppd w=0.5u l=147u b=0
-XRB6 rb5  rb6  vss rppd w=0.5u l=147u b=0
-XRB7 rb6  rb7  vss rppd w=0.5u l=147u b=0
-XRB8 rb7  gate vss rppd w=0.5u l=147u b=0
+XRB1 bias rb1  vss rppd w=0.5u l=147u b=0   ; 75 kOhm, 294 squares
+XRB2 rb1  rb2  vss rppd w=0.5u l=147u b=0   ; same unit
+XRB3 rb2  rb3  vss rppd w=0.5u l=147u b=0   ; same unit
+XRB4 rb3  rb4  vss rppd w=0.5u l=147u b=0   ; same unit
+XRB5 rb4  rb5  vss rppd w=0.5u l=147u b=0   ; same unit
+XRB6 rb5  rb6  vss rppd w=0.5u l=147u b=0   ; same unit
+XRB7 rb6  rb7  vss rppd w=0.5u l=147u b=0   ; same unit
+XRB8 rb7  gate vss rppd w=0.5u l=147u b=0   ; same unit
 
 * ------------------------------------------------------------------------------
 * Amplifier, one unit inverter (gain about 25 at the trip point)
 * ------------------------------------------------------------------------------
-* L = 0.25 um: a longer unit gains more but lags the triangle by more than
-* the passive advance.
-XMNA  amp  gate vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u
-XMPA  amp  gate vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u
+* A longer unit would gain more but lag the triangle further behind its
+* crossing.
+XMNA  amp  gate vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; unit nmos, 13 uA at the trip point
+XMPA  amp  gate vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; 4.8 times the nmos puts the trip point near vdd/2
 
 * ------------------------------------------------------------------------------
 * Replica, input bias_fb, output bias
 * ------------------------------------------------------------------------------
 * Same unit as the amplifier, so its trip point is the amplifier's.
-XMNR  bias bias_fb vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u
-XMPR  bias bias_fb vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u
+XMNR  bias bias_fb vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; same unit as XMNA
+XMPR  bias bias_fb vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; same unit as XMPA
 * Holds the bias against charge kicked back through the rppd string.
-XCBR  bias vss cap_cmim w=5u l=5u
+XCBR  bias vss cap_cmim w=5u l=5u   ; 37 fF
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
 * The decision level is the trip point of this third copy of the unit, which
 * the amplifier's output crosses when its input crosses the bias.
-XMNT  trip amp  vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u
-XMPT  trip amp  vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u
+XMNT  trip amp  vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; same unit as XMNA
+XMPT  trip amp  vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; same unit as XMPA
 
 * Schmitt trigger on the sharpened edge; its offset is divided by both gains.
-XMNS1 ns1  trip vss  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
-XMNS2 schm trip ns1  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
-XMNS3 vdd  schm ns1  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u ps=0.98u
-XMPS1 ps1  trip vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
-XMPS2 schm trip ps1  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u
-XMPS3 vss  schm ps1  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u ps=0.98u
+XMNS1 ns1  trip vss  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; short and small, 3 fF on trip
+XMNS2 schm trip ns1  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; same as XMNS1
+XMNS3 vdd  schm ns1  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; weak feedback, small hysteresis
+XMPS1 ps1  trip vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; twice the nmos width
+XMPS2 schm trip ps1  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; same as XMPS1
+XMPS3 vss  schm ps1  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; weak feedback, as XMNS3
 
 * ------------------------------------------------------------------------------
 * Output buffer
 * ------------------------------------------------------------------------------
-XMNB  out  schm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPB  out  schm vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNB  out  schm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; drives the line input and its route
+XMPB  out  schm vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; twice the nmos for equal edges
 
 * ------------------------------------------------------------------------------
 * Wire estimates

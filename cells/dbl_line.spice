@@ -69,8 +69,8 @@ XCR1B3C   ref1         ref1_bit3    cap_cmim w=1.7u l=1.7u
 XCR1B3D   ref1         ref1_bit3    cap_cmim w=1.7u l=1.7u
 * Route from the stage to the shared cmim array
 CWR1      ref1         vss          2f
-XCR1P1    ref1         vss          cap_cmim w=1.7u l=1.7u
-XCR1P2    ref1         vss          cap_cmim w=1.7u l=1.7u
+XCR1P1    ref1         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
+XCR1P2    ref1         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
 
 * Stage 2
 XMPSR2    ref2_up      vbp          vdd          vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -91,9 +91,9 @@ XCR2B3B   ref2         ref2_bit3    cap_cmim w=1.7u l=1.7u
 XCR2B3C   ref2         ref2_bit3    cap_cmim w=1.7u l=1.7u
 XCR2B3D   ref2         ref2_bit3    cap_cmim w=1.7u l=1.7u
 CWR2      ref2         vss          2f
-XCR2P1    ref2         vss          cap_cmim w=1.7u l=1.7u
-XCR2P2    ref2         vss          cap_cmim w=1.7u l=1.7u
-XCR2P3    ref2         vss          cap_cmim w=1.19u l=1.19u
+XCR2P1    ref2         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
+XCR2P2    ref2         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
+XCR2P3    ref2         vss          cap_cmim w=1.19u l=1.19u   ; pre-load, quarter unit
 
 * Stage 3
 XMPSR3    ref3_up      vbp          vdd          vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -114,9 +114,9 @@ XCR3B3B   ref3         ref3_bit3    cap_cmim w=1.7u l=1.7u
 XCR3B3C   ref3         ref3_bit3    cap_cmim w=1.7u l=1.7u
 XCR3B3D   ref3         ref3_bit3    cap_cmim w=1.7u l=1.7u
 CWR3      ref3         vss          2f
-XCR3P1    ref3         vss          cap_cmim w=1.7u l=1.7u
-XCR3P2    ref3         vss          cap_cmim w=1.7u l=1.7u
-XCR3P3    ref3         vss          cap_cmim w=1.19u l=1.19u
+XCR3P1    ref3         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
+XCR3P2    ref3         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
+XCR3P3    ref3         vss          cap_cmim w=1.19u l=1.19u   ; pre-load, quarter unit
 
 * Stage 4
 XMPSR4    ref4_up      vbp          vdd          vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -137,8 +137,8 @@ XCR4B3B   ref4         ref4_bit3    cap_cmim w=1.7u l=1.7u
 XCR4B3C   ref4         ref4_bit3    cap_cmim w=1.7u l=1.7u
 XCR4B3D   ref4         ref4_bit3    cap_cmim w=1.7u l=1.7u
 CWR4      ref4         vss          2f
-XCR4P1    ref4         vss          cap_cmim w=1.7u l=1.7u
-XCR4P2    ref4         vss          cap_cmim w=1.7u l=1.7u
+XCR4P1    ref4         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
+XCR4P2    ref4         vss          cap_cmim w=1.7u l=1.7u   ; pre-load, half unit
 
 * Output buffer
 * The first inverter trips near mid-supply on the slow stage-4 edge, and the

@@ -203,6 +203,8 @@ proc ::bench::report {name value {format %.4g}} {
 # Netlist hash for the trim record
 # ------------------------------------------------------------------------------
 # SHA-256 over the cell netlists in name order, each preceded by its name.
+# Comments, blank lines and spacing are left out, so only a change that
+# reaches the simulator makes the record stale.
 proc ::bench::netlist_hash {{cells ""}} {
     variable root
     if {$cells eq ""} {
@@ -211,9 +213,15 @@ proc ::bench::netlist_hash {{cells ""}} {
     set text ""
     foreach path [lsort [glob -directory $cells *.spice]] {
         set handle [open $path r]
-        fconfigure $handle -translation binary
-        append text [file tail $path] \n [read $handle]
+        set lines [split [read $handle] \n]
         close $handle
+        append text [file tail $path] \n
+        foreach line $lines {
+            regsub {;.*$} $line "" line
+            set line [join [regexp -all -inline {\S+} $line]]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            append text $line \n
+        }
     }
     set digest [exec sha256sum << $text]
     return [lindex $digest 0]

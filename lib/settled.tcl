@@ -6,7 +6,8 @@ package require bench
 package require measure
 
 namespace eval ::settled {
-    # Cycles run after the settled start, before the measured window.
+    # A residual alternation decays with about 2 us after the start, so the
+    # window opens 4 us in to stay within the 0.2-point settling check.
     variable lead_cycles 64
 }
 
@@ -14,11 +15,12 @@ namespace eval ::settled {
 # Start state
 # ------------------------------------------------------------------------------
 # The sine starts at its mean level. Each AC-coupled amplifier input starts at
-# its own replica's bias (from the operating point of this same sample) plus
-# the value that its settled waveform has at that phase, taken from a first
-# short pass; the integrator likewise starts at the mean of sq plus the
-# triangle's settled shape. The first pass is long enough for the shapes to
-# settle, though not the means, which is all that is taken from it.
+# its own replica's bias, from the operating point of this same sample, plus
+# the value that its waveform has at that phase in a short pass. The
+# integrator starts at the mean of sq plus the triangle's value at that phase.
+# Two passes of four periods are run, the first from the biases alone. Only
+# shapes are taken from them, which settle within a period or two, and the
+# means come from the biases and from sq.
 namespace eval ::settled {
     variable coupled {
         {xtop.xsquare.gate xtop.bias_sq}

@@ -49,18 +49,27 @@ test trim-1.3 {codes lie in the pins' ranges} -body {
 # ------------------------------------------------------------------------------
 # Hash
 # ------------------------------------------------------------------------------
-test trim-2.1 {the hash changes when a cell netlist changes} -setup {
+test trim-2.1 {the hash follows the netlist and not its comments} -setup {
     set copy [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] trim-test-[pid]]
     file delete -force $copy
     file copy [file join $::bench::root cells] $copy
     set before [::bench::netlist_hash $copy]
 } -body {
-    set handle [open [file join $copy dbl_xor.spice] a]
-    puts $handle "* edited"
+    set path [file join $copy dbl_xor.spice]
+    set handle [open $path a]
+    puts $handle "* a comment alone"
     close $handle
-    list [expr {$before eq [::bench::netlist_hash]}] [expr {[::bench::netlist_hash $copy] ne $before}]
+    set commented [::bench::netlist_hash $copy]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"w=4u" "w=4.2u"} $text]
+    close $handle
+    list [expr {$before eq [::bench::netlist_hash]}] [expr {$commented eq $before}] \
+        [expr {[::bench::netlist_hash $copy] ne $before}]
 } -cleanup {
     file delete -force $copy
-} -result {1 1}
+} -result {1 1 1}
 
 cleanupTests

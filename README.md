@@ -17,7 +17,7 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file, 
 
 | Cell | Function | Ports |
 |---|---|---|
-| `dbl_squarer` | 1.5 pF cmim coupling, inverter amplifier with a shunt load (gain 5.6), replica bias through a 0.49 MOhm rppd | `in out bias bias_fb vdd vss` |
+| `dbl_squarer` | 0.5 pF cmim coupling (τ_hp = 0.25 us), inverter amplifier with a shunt load (gain 5.6), replica bias through a 0.49 MOhm rppd | `in out bias bias_fb vdd vss` |
 | `dbl_schmitt` | six-transistor Schmitt trigger, binary-weighted feedback banks on each threshold | `in out thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 vdd vss` |
 | `dbl_delay` | 110 kOhm rppd and 2 pF cmim integrator (τ = 220 ns), 1 pF and 600 kOhm coupling (τ_hp = 0.6 us), inverter amplifier with replica bias, trip-point stage, Schmitt trigger | `in out bias bias_fb vdd vss` |
 | `dbl_line` | trimmed and fixed channels of four current-starved stages, one resistor-referenced bias, switched cmim loads | `ref_in ref_out quad_in quad_out dly0 dly1 dly2 dly3 vdd vss` |
