@@ -14,10 +14,10 @@ squarer and adjustable Schmitt trigger, duty over threshold codes
 Vsquarer  vdd_squarer  0  {vdd}
 Vschmitt  vdd_schmitt  0  {vdd}
 
-* The sine starts 0.76 degrees early, the phase lead of the coupling high-pass.
-* Starting at phase 0 leaves a 5 mV step on the amplifier input that decays
-* over microseconds and lowers the measured duty by 0.3 points.
-Vsource   source  0   sin(0.6 {amplitude/2} 16meg 0 0 -0.76)
+* The sine starts 2.33 degrees early, the phase lead of the 0.25 us coupling
+* high-pass. A start that ignores the lead leaves a step on the amplifier input
+* that is still decaying when the duty is measured, which read 0.3 points low.
+Vsource   source  0   sin(0.6 {amplitude/2} 16meg 0 0 -2.33)
 Rsource   source  in  1k
 
 * ------------------------------------------------------------------------------

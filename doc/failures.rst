@@ -106,6 +106,15 @@ With the squarer's 0.74 us coupling high-pass the doubler took 5.48 us after
 the supply ramp to hold every cycle within 48 to 52 %, missing the
 specification's 5 us. With 0.25 us it takes 4.36 us.
 
+3.7 Squarer bench start phase left behind
+-----------------------------------------
+The squarer bench starts its sine early by the coupling high-pass's phase
+lead. When the coupling was cut to 0.25 us the lead grew from 0.76 to 2.33
+degrees, but the bench kept 0.76, and it read the duty of sq 0.33 points low
+(49.58 % against 49.91 % at codes 4 and 4). The first trim after the change
+chose its thresholds from those figures. The bench was corrected and the trim
+run again.
+
 4. Delay line
 =============
 

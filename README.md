@@ -28,7 +28,7 @@ Each replica loop is opened at a port pair (`bias` is the replica's output, `bia
 
 ## 2. Results
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) at the typical corner, tt with typical passives, 1.2 V and 27 C, with the recorded code `thr_hi = 5`, `thr_lo = 3`, `dly = 7`. Specification rows are from the `signoff run` of `.ci/run` on a clean clone of commit 995937e, and block figures from `signoff sim` runs of the block benches on the same netlists. Rows at the other corners are open, because their trim codes have not been searched yet.
+Every figure below comes from a schematic simulation (no layout is drawn yet) at the typical corner, tt with typical passives, 1.2 V and 27 C, with the recorded code `thr_hi = 1`, `thr_lo = 1`, `dly = 7`. Specification rows are from the `signoff run` of `.ci/run` on a clean clone of commit 995937e, and block figures from `signoff sim` runs of the block benches on the same netlists. Rows at the other corners are open, because their trim codes have not been searched yet.
 
 The specification's rows at typical are given in the following table.
 
@@ -55,10 +55,10 @@ The block benches give the figures in the following table.
 
 | Bench | Figure | tt value |
 |---|---|---|
-| `squarer` | duty of sq at codes 4 and 4 | 49.58 % |
-| `squarer` | duty range over `thr_hi` (thr_lo at 4) | 48.48 to 50.03 % |
-| `squarer` | duty range over `thr_lo` (thr_hi at 4) | 50.73 to 48.89 % |
-| `squarer` | power, squarer and Schmitt trigger | 32.5 uW |
+| `squarer` | duty of sq at codes 4 and 4 | 49.91 % |
+| `squarer` | duty range over `thr_hi` (thr_lo at 4) | 48.81 to 50.36 % |
+| `squarer` | duty range over `thr_lo` (thr_hi at 4) | 51.05 to 49.22 % |
+| `squarer` | power, squarer and Schmitt trigger | 32.4 uW |
 | `delay_element` | duty of `quad` | 49.81 % |
 | `delay_element` | t_cmp, rising and falling crossing | 2.742 and 2.807 ns |
 | `delay_element` | passive advance P | 0.652 ns |
