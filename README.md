@@ -28,25 +28,25 @@ Each replica loop is opened at a port pair (`bias` is the replica's output, `bia
 
 ## 2. Results
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) at the typical corner, tt with typical passives, 1.2 V and 27 C, with the recorded code `thr_hi = 1`, `thr_lo = 1`, `dly = 7`. Specification rows are from the `signoff run` of `.ci/run` on a clean clone of commit 995937e, and block figures from `signoff sim` runs of the block benches on the same netlists. Rows at the other corners are open, because their trim codes have not been searched yet.
+Every figure below comes from a schematic simulation (no layout is drawn yet) at the typical corner, tt with typical passives, 1.2 V and 27 C, with the recorded code `thr_hi = 1`, `thr_lo = 1`, `dly = 7`. Specification rows are from the `signoff run` of `.ci/run` on a clean clone of commit 4e78286, and block figures from `signoff sim` runs of the block benches on the same netlists. Rows at the other corners are open, because their trim codes have not been searched yet.
 
 The specification's rows at typical are given in the following table.
 
 | Row | Limit | tt figure | Status |
 |---|---|---|---|
 | doubling_tt, output cycles in 32 input cycles | 64 | 64 | met |
-| duty, lowest and highest cycle | 48 to 52 % | 49.79 to 50.28 % | met at tt, other corners open |
-| spur_f0 | at most −28 dBc | −42.9 dBc | met at tt, other corners open |
-| spur_4f0 (stretch −30 dBc) | at most −23 dBc | −59.4 dBc | met at tt, other corners open |
+| duty, lowest and highest cycle | 48 to 52 % | 49.73 to 50.25 % | met at tt, other corners open |
+| spur_f0 (−35.2 dBc at 400 mVpp) | at most −28 dBc | −42.9 dBc | met at tt, other corners open |
+| spur_4f0 (stretch −30 dBc) | at most −23 dBc | −69.5 dBc | met at tt, other corners open |
 | small_input_doubling, 400 mVpp | 64 | 64 | met at tt, other corners open |
-| small_input_duty, 400 mVpp | 45 to 55 % | 49.81 to 50.27 % | met at tt, other corners open |
-| untrimmed_duty_3sigma, 30 fixed-seed samples | within ±6 points | 38.2 points (samples from −18.6 to +24.9) | missed |
-| power, 50 fF and one sg13g2_buf_4 (stretch 80 uW) | at most 200 uW | 81.3 uW | met (stretch missed) |
-| trim_range_high, code 0 | at least 60 % | 61.23 % | met |
-| trim_range_low, code 15 | at most 40 % | 37.26 % | met |
+| small_input_duty, 400 mVpp | 45 to 55 % | 49.83 to 50.24 % | met at tt, other corners open |
+| untrimmed_duty_3sigma, 30 fixed-seed samples | within ±6 points | 38.1 points (samples from −18.7 to +24.9) | missed |
+| power, 50 fF and one sg13g2_buf_4 (stretch 80 uW) | at most 200 uW | 80.2 uW | met (stretch missed) |
+| trim_range_high, code 0 | at least 60 % | 61.24 % | met |
+| trim_range_low, code 15 | at most 40 % | 37.25 % | met |
 | squarer_stability, phase margin | at least 60° | 99.7° (98.9° to 101.7° over the four corners) | met |
 | amplifier_stability, phase margin | at least 60° | 99.5° (99.2° to 101.1° over the four corners) | met |
-| startup, after a 1 us supply ramp | at most 5 us | 4.32 us | met at tt, other corners open |
+| startup, after a 1 us supply ramp | at most 5 us | 4.29 us | met at tt, other corners open |
 | model_agreement | at most 0.5 points | no model yet | open |
 
 The untrimmed row fails because the delay element's amplifier and its replica are small devices, and a few millivolts of mismatch between their trip points move alternate crossings of the 2.7 mV/ns triangle in opposite directions, which no code corrects. A slow loop holding the mean of `quad` at VDD/2 is the planned fix.
@@ -73,7 +73,7 @@ The block benches give the figures in the following table.
 
 The comparator delay t_cmp is 2.1 ns above the passive advance, which the delay line's fixed pre-load of 4.5 units absorbs at typical. The amplifier's slope at the comparator is half the 110 mV/ns of the plan's duty budget, so the comparator-centre term at the slow corners must be checked when the corners are trimmed.
 
-`.ci/run` took 1,025 s on 8 cores (the target is 30 minutes). Each whole-circuit transient takes 3 to 5 minutes on one core, because the window opens 4 us after the start.
+`.ci/run` took 889 s on 8 cores (the target is 30 minutes). Each whole-circuit transient takes 3 to 5 minutes on one core, because the window opens 4 us after the start.
 
 ## 3. Running it
 
