@@ -6,7 +6,7 @@ CONFIG   := signoff/doubler.toml
 CORNER   ?= tt
 TRIM_AT  := --at temp=27 --at vdd=1.2
 
-.PHONY: test unit doubler bench trim trim-all signoff pending lock clean
+.PHONY: test unit doubler bench trim trim-all lock clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -16,16 +16,6 @@ test:
 
 unit:
 	tclsh tests/run.tcl
-
-signoff:
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
-
-pending:
-	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 lock:
 	$(SIGNOFF) lock

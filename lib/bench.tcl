@@ -105,7 +105,6 @@ proc ::bench::code_sources {code} {
 # its own supply.
 proc ::bench::top_deck {corner title amplitude body {supply "Vdd  vdd  0 {vdd}"}} {
     variable root
-    global env
     set stdcell [file join [env_value PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     return [string map [list \
         @TITLE@ $title @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
