@@ -76,6 +76,7 @@ let quad_duty_pct          = 100*(t_q_f - t_q_r)/(t_q_r2 - t_q_r)
 let tcmp_rise_ns           = (t_q_r - t_g_r)*1e9
 let tcmp_fall_ns           = (t_q_f - t_g_f)*1e9
 let advance_ns             = (adv_r + adv_f)*0.5e9
+let excess_ns              = (tcmp_rise_ns + tcmp_fall_ns)/2 - advance_ns
 let comparator_slope_mv_ns = -slope_f*1e-6
 let tri_pp_mv              = (trimax - trimin)*1e3
 let sq_duty_pct            = 100*dsq
@@ -86,6 +87,7 @@ echo "quad_duty_pct = $&quad_duty_pct"
 echo "tcmp_rise_ns = $&tcmp_rise_ns"
 echo "tcmp_fall_ns = $&tcmp_fall_ns"
 echo "advance_ns = $&advance_ns"
+echo "excess_ns = $&excess_ns"
 echo "comparator_slope_mv_ns = $&comparator_slope_mv_ns"
 echo "tri_pp_mv = $&tri_pp_mv"
 echo "sq_duty_pct = $&sq_duty_pct"

@@ -19,10 +19,11 @@ if {[catch {::settled::run $corner $code $amplitude 32 doubler} figures options]
     exit 1
 }
 
-::bench::report cycles_out   [dict get $figures cycles_out] %d
-::bench::report duty_pct     [dict get $figures duty_min]
-::bench::report duty_pct     [dict get $figures duty_max]
-::bench::report spur_f0_dbc  [dict get $figures spur_f0_dbc]
-::bench::report spur_3f0_dbc [dict get $figures spur_3f0_dbc]
-::bench::report spur_4f0_dbc [dict get $figures spur_4f0_dbc]
-::bench::report power_uw     [dict get $figures power_uw]
+::bench::report cycles_out      [dict get $figures cycles_out] %d
+::bench::report duty_pct        [dict get $figures duty_min]
+::bench::report duty_pct        [dict get $figures duty_max]
+::bench::report alternation_pts [dict get $figures alternation_pts]
+::bench::report spur_f0_dbc     [dict get $figures spur_f0_dbc]
+::bench::report spur_3f0_dbc    [dict get $figures spur_3f0_dbc]
+::bench::report spur_4f0_dbc    [dict get $figures spur_4f0_dbc]
+::bench::report power_uw        [dict get $figures power_uw]

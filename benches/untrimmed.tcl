@@ -14,5 +14,6 @@ if {[catch {::settled::run $corner $typical 0.8 $cycles untrimmed} figures]} {
     exit 1
 }
 
-::bench::report cycles_out     [dict get $figures cycles_out] %d
-::bench::report duty_error_pct [::measure::worst_error [dict get $figures duties] 50.0]
+::bench::report cycles_out      [dict get $figures cycles_out] %d
+::bench::report duty_error_pct  [::measure::worst_error [dict get $figures duties] 50.0]
+::bench::report alternation_pts [dict get $figures alternation_pts]

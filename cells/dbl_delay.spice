@@ -2,21 +2,23 @@
 * dbl_delay.spice    integrator quadrature element with restoring comparator
 * ==============================================================================
 
-.subckt dbl_delay in out bias bias_fb vdd vss
+.subckt dbl_delay in out trip bias vdd vss
 
 * ------------------------------------------------------------------------------
-* Integrator, tau = 110 kOhm x 2 pF = 220 ns (3.5 T at 16 MHz)
+* Integrator, tau = 95 kOhm x 2 pF = 190 ns (3 T at 16 MHz)
 * ------------------------------------------------------------------------------
-* Eight equal rppd segments, 13.75 kOhm each. The narrow strip keeps the
-* resistor's own capacitance, which delays the triangle, near 10 fF.
-XRI1 in  ri1 vss rppd w=0.5u l=26.9u b=0   ; 13.75 kOhm, 54 squares
-XRI2 ri1 ri2 vss rppd w=0.5u l=26.9u b=0   ; same unit
-XRI3 ri2 ri3 vss rppd w=0.5u l=26.9u b=0   ; same unit
-XRI4 ri3 ri4 vss rppd w=0.5u l=26.9u b=0   ; same unit
-XRI5 ri4 ri5 vss rppd w=0.5u l=26.9u b=0   ; same unit
-XRI6 ri5 ri6 vss rppd w=0.5u l=26.9u b=0   ; same unit
-XRI7 ri6 ri7 vss rppd w=0.5u l=26.9u b=0   ; same unit
-XRI8 ri7 tri vss rppd w=0.5u l=26.9u b=0   ; same unit
+* Eight equal rppd segments, 11.9 kOhm each. The narrow strip keeps the
+* resistor's own capacitance, which delays the triangle, near 10 fF. The
+* shorter tau raises the passive advance by 0.17 ns, which the comparator's
+* delay then meets with less current.
+XRI1 in  ri1 vss rppd w=0.5u l=23.2u b=0   ; 11.9 kOhm, 46 squares
+XRI2 ri1 ri2 vss rppd w=0.5u l=23.2u b=0   ; same unit
+XRI3 ri2 ri3 vss rppd w=0.5u l=23.2u b=0   ; same unit
+XRI4 ri3 ri4 vss rppd w=0.5u l=23.2u b=0   ; same unit
+XRI5 ri4 ri5 vss rppd w=0.5u l=23.2u b=0   ; same unit
+XRI6 ri5 ri6 vss rppd w=0.5u l=23.2u b=0   ; same unit
+XRI7 ri6 ri7 vss rppd w=0.5u l=23.2u b=0   ; same unit
+XRI8 ri7 tri vss rppd w=0.5u l=23.2u b=0   ; same unit
 
 * Four 0.5 pF cmim units.
 XCI1 tri vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF unit
@@ -42,36 +44,41 @@ XRB7 rb6  rb7  vss rppd w=0.5u l=147u b=0   ; same unit
 XRB8 rb7  gate vss rppd w=0.5u l=147u b=0   ; same unit
 
 * ------------------------------------------------------------------------------
-* Amplifier, one unit inverter (gain about 25 at the trip point)
+* Amplifier, three unit inverters in parallel (gain about 25)
 * ------------------------------------------------------------------------------
-* A longer unit would gain more but lag the triangle further behind its
-* crossing.
-XMNA  amp  gate vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; unit nmos, 13 uA at the trip point
-XMPA  amp  gate vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; 4.8 times the nmos puts the trip point near vdd/2
+* Its delay is the output lag gain x C / gm, mostly the trip stage's Miller
+* capacitance, so three units cut t_cmp from 2.8 to 1.7 ns. One unit alone
+* would leave t_cmp 2 ns above the passive advance.
+XMNA1 amp  gate vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; unit nmos, 13 uA at the trip point
+XMPA1 amp  gate vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; 4.8 times the nmos puts the trip point near vdd/2
+XMNA2 amp  gate vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; second unit
+XMPA2 amp  gate vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; second unit
+XMNA3 amp  gate vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; third unit
+XMPA3 amp  gate vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; third unit
 
 * ------------------------------------------------------------------------------
-* Replica, input bias_fb, output bias
+* Replica at its trip point
 * ------------------------------------------------------------------------------
 * Same unit as the amplifier, so its trip point is the amplifier's.
-XMNR  bias bias_fb vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; same unit as XMNA
-XMPR  bias bias_fb vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; same unit as XMPA
-* Holds the bias against charge kicked back through the rppd string.
-XCBR  bias vss cap_cmim w=5u l=5u   ; 37 fF
+XMNR  trip trip vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; same unit as XMNA1
+XMPR  trip trip vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; same unit as XMPA1
+* Holds the level against charge kicked back through the servo.
+XCBR  trip vss cap_cmim w=5u l=5u   ; 37 fF
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
 * The decision level is the trip point of this third copy of the unit, which
 * the amplifier's output crosses when its input crosses the bias.
-XMNT  trip amp  vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; same unit as XMNA
-XMPT  trip amp  vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; same unit as XMPA
+XMNT  sharp amp  vss vss sg13_lv_nmos w=0.375u l=0.25u ad=0.13p as=0.13p pd=1.44u ps=1.44u   ; same unit as XMNA1
+XMPT  sharp amp  vdd vdd sg13_lv_pmos w=1.8u  l=0.25u ad=0.61p  as=0.61p  pd=4.28u ps=4.28u   ; same unit as XMPA1
 
 * Schmitt trigger on the sharpened edge; its offset is divided by both gains.
-XMNS1 ns1  trip vss  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; short and small, 3 fF on trip
-XMNS2 schm trip ns1  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; same as XMNS1
+XMNS1 ns1  sharp vss  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; short and small, 3 fF on sharp
+XMNS2 schm sharp ns1  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; same as XMNS1
 XMNS3 vdd  schm ns1  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; weak feedback, small hysteresis
-XMPS1 ps1  trip vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; twice the nmos width
-XMPS2 schm trip ps1  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; same as XMPS1
+XMPS1 ps1  sharp vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; twice the nmos width
+XMPS2 schm sharp ps1  vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; same as XMPS1
 XMPS3 vss  schm ps1  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; weak feedback, as XMNS3
 
 * ------------------------------------------------------------------------------
@@ -87,5 +94,5 @@ XMPB  out  schm vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u p
 CWTRI  tri  vss 15f
 CWGATE gate vss 3f
 CWAMP  amp  vss 2f
-CWTRIP trip vss 1f
+CWSHRP sharp vss 1f
 .ends dbl_delay

@@ -414,6 +414,22 @@ proc ::measure::clock_figures {wave period vdd start cycles} {
         }
     }
 
+    # Alternation, even against odd cycles of the whole window. Periods are
+    # in points of the nominal output period T/2, like the duty.
+    set sums [dict create duty_0 {} duty_1 {} period_0 {} period_1 {}]
+    set index 0
+    foreach rise $rises close $closes duty $duties {
+        if {$duty eq ""} {
+            break
+        }
+        set parity [expr {$index % 2}]
+        dict lappend sums duty_$parity $duty
+        dict lappend sums period_$parity [expr {100.0 * ($close - $rise) / $nominal}]
+        incr index
+    }
+    set alternation [expr {abs([mean [dict get $sums duty_0]] - [mean [dict get $sums duty_1]])}]
+    set period_alternation [expr {abs([mean [dict get $sums period_0]] - [mean [dict get $sums period_1]])}]
+
     # Lines relative to 2f0
     lassign [harmonic_lines $t $v $start $period $cycles] line1 line2 line3 line4
     if {$line2 == 0.0} {
@@ -425,6 +441,8 @@ proc ::measure::clock_figures {wave period vdd start cycles} {
         duties       $duties \
         duty_min     [tcl::mathfunc::min {*}$duties] \
         duty_max     [tcl::mathfunc::max {*}$duties] \
+        alternation_pts        $alternation \
+        period_alternation_pts $period_alternation \
         spur_f0_dbc  [line_dbc $line1 $line2] \
         spur_3f0_dbc [line_dbc $line3 $line2] \
         spur_4f0_dbc [line_dbc $line4 $line2]]

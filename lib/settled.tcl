@@ -6,42 +6,48 @@ package require bench
 package require measure
 
 namespace eval ::settled {
-    # A residual alternation decays with about 2 us after the start, so the
-    # window opens 4 us in to stay within the 0.2-point settling check.
-    variable lead_cycles 64
+    variable lead_cycles 8
 }
 
 # ------------------------------------------------------------------------------
 # Start state
 # ------------------------------------------------------------------------------
-# The sine starts at its mean level. Each AC-coupled amplifier input starts at
-# its own replica's bias, from the operating point of this same sample, plus
-# the value that its waveform has at that phase in a short pass. The
-# integrator starts at the mean of sq plus the triangle's value at that phase.
-# Two passes of four periods are run, the first from the biases alone. Only
-# shapes are taken from them, which settle within a period or two, and the
-# means come from the biases and from sq.
+# Every slow node starts at its periodic value: the level that its mean
+# settles to, plus the shape that it has at that phase in a short pass. The
+# levels are known without a long run. A coupled node's mean is its bias,
+# taken from the operating point of this same sample, the integrator's mean
+# is the mean of sq, and clk_in's mean is the sine's offset. Two passes of
+# four periods are run, the first from the levels alone, and only shapes are
+# taken from them, which settle within a period or two.
+#
+# Each entry is {node kind argument}: kind "bias" takes the operating point
+# of the argument node, "source" the mean of the argument node over the
+# pass, "fixed" the argument itself, and "shape" the node's own value at the
+# phase, with no level.
 namespace eval ::settled {
-    variable coupled {
-        {xtop.xsquare.gate xtop.bias_sq}
-        {xtop.xdelay.gate  xtop.bias_dl}
+    variable starts {
+        {clk_in              fixed  0.6}
+        {xtop.xsquare.gate   bias   xtop.bias_sq}
+        {xtop.xdelay.tri     source xtop.sq}
+        {xtop.xdelay.gate    bias   xtop.bias_dl}
+        {xtop.amp_out        shape  {}}
+        {xtop.xdelay.amp     shape  {}}
     }
-    variable integrator {xtop.xdelay.tri xtop.sq}
 
-    # Amplifier outputs start where the first passes had them, so that the
-    # charge on each amplifier's gate-drain capacitance is right too.
-    variable outputs {xtop.amp_out xtop.xdelay.amp}
+    # Inner nodes of the rppd strings, which the operating point leaves on a
+    # straight line several millivolts from their periodic values.
+    for {set index 1} {$index < 8} {incr index} {
+        lappend starts [list xtop.xdelay.ri$index source xtop.sq]
+        lappend starts [list xtop.xdelay.rb$index bias   xtop.bias_dl]
+    }
 }
 
 proc ::settled::control {stop save {step 0.3n}} {
-    variable coupled
-    variable integrator
-    variable outputs
+    variable starts
     set period $::bench::period
     set from   [expr {2*$period}]
-    set to     [expr {4*$period}]
-    set at     [expr {3*$period}]
-    set pass1  [expr {4*$period}]
+    set to     [expr {3*$period}]
+    set pass   [expr {4*$period}]
 
     set params {}
     set ics {}
@@ -50,36 +56,42 @@ proc ::settled::control {stop save {step 0.3n}} {
     set first {}
     set measures {}
     set index 0
-    foreach node [concat [list [lindex $integrator 0]] [lsearch -all -inline -index 0 -subindices $coupled *]] {
+    foreach entry $starts {
+        lassign $entry node kind argument
         lappend params start$index=0.6
         lappend ics "v($node)={start$index}"
         lappend saves "v($node)"
-        incr index
-    }
-    lassign $integrator tri source
-    lappend saves "v($source)"
-    lappend first "let half = v(vdd)/2" "alterparam start0 = \$&half"
-    lappend measures "meas tran mean0   avg  v($tri)    from=$from to=$to"
-    lappend measures "meas tran now0    find v($tri)    at=$at"
-    lappend measures "meas tran level0  avg  v($source) from=$from to=$to"
-    lappend measures "let value0 = level0 + now0 - mean0"
-    set index 1
-    foreach pair $coupled {
-        lassign $pair node bias
-        lappend ops "set bias$index = \"\$&v($bias)\""
-        lappend first "alterparam start$index = \$bias$index"
-        lappend measures "meas tran mean$index avg  v($node) from=$from to=$to"
-        lappend measures "meas tran now$index  find v($node) at=$at"
-        lappend measures "let value$index = \$bias$index + now$index - mean$index"
-        incr index
-    }
-    foreach node $outputs {
-        lappend params start$index=0.6
-        lappend ics "v($node)={start$index}"
-        lappend saves "v($node)"
-        lappend first "alterparam start$index = \$&v($node)"
-        lappend measures "meas tran now$index find v($node) at=$at"
-        lappend measures "let value$index = now$index"
+        lappend measures "meas tran now$index find v($node) at=$to"
+
+        # Means are integrals over one whole period, because meas avg with
+        # from= drops the part-step after from and reads about 1 mV high.
+        switch -- $kind {
+            bias {
+                lappend ops "set level$index = \"\$&v($argument)\""
+                lappend first "alterparam start$index = \$level$index"
+                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
+                lappend measures "let value$index = \$level$index + now$index - area$index/$period"
+            }
+            source {
+                lappend saves "v($argument)"
+                lappend first "let half = v(vdd)/2" "alterparam start$index = \$&half"
+                lappend measures "meas tran area$index  integ v($node)     from=$from to=$to"
+                lappend measures "meas tran level$index integ v($argument) from=$from to=$to"
+                lappend measures "let value$index = (level$index - area$index)/$period + now$index"
+            }
+            fixed {
+                lappend first "alterparam start$index = $argument"
+                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
+                lappend measures "let value$index = $argument + now$index - area$index/$period"
+            }
+            shape {
+                lappend first "alterparam start$index = \$&v($node)"
+                lappend measures "let value$index = now$index"
+            }
+            default {
+                error "settled: unknown start kind $kind for $node"
+            }
+        }
         incr index
     }
     for {set i 0} {$i < $index} {incr i} {
@@ -91,12 +103,12 @@ proc ::settled::control {stop save {step 0.3n}} {
     # Two short passes: the first settles the squarer, whose duty sets the
     # integrator's mean, and the second takes the shapes from it.
     set passes {}
-    foreach pass {1 2} {
-        lappend passes "tran 0.1n $pass1 0 $step" {*}$measures
+    foreach number {1 2} {
+        lappend passes "tran 0.1n $pass 0 $step" {*}$measures
     }
 
     return [string map [list @PARAMS@ [join $params] @ICS@ [join $ics] @OPS@ [join $ops \n] \
-        @FIRST@ [join $first \n] @SAVES@ [join $saves] @PASSES@ [join $passes \n] \
+        @FIRST@ [join $first \n] @SAVES@ [join [lsort -unique $saves]] @PASSES@ [join $passes \n] \
         @STOP@ $stop @STEP@ $step @SAVE@ $save] {
 .param @PARAMS@
 .ic @ICS@

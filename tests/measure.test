@@ -201,6 +201,28 @@ test alternating-periods {periods of 0.49 T and 0.51 T} -body {
         [dict get $result spur_4f0_dbc]
 } -result {ok ok ok ok ok ok -200.0}
 
+# Duties of 25/0.49 and 25/0.51 %, and periods of 98 and 102 points of T/2
+test alternating-periods-alternation {alternation of duty and period} -body {
+    set result [figures alt_period.txt]
+    list \
+        [near [dict get $result alternation_pts] [expr {25.0 / 0.49 - 25.0 / 0.51}] $duty_tolerance] \
+        [near [dict get $result period_alternation_pts] 4.0 $duty_tolerance]
+} -result {ok ok}
+
+test alternating-high-alternation {alternation of the high time alone} -body {
+    set result [figures alt_high.txt]
+    list \
+        [near [dict get $result alternation_pts] 2.0 $duty_tolerance] \
+        [near [dict get $result period_alternation_pts] 0.0 $duty_tolerance]
+} -result {ok ok}
+
+test constant-duty-alternation {no alternation on a 45 % square} -body {
+    set result [figures sq32_d45.txt]
+    list \
+        [near [dict get $result alternation_pts] 0.0 $duty_tolerance] \
+        [near [dict get $result period_alternation_pts] 0.0 $duty_tolerance]
+} -result {ok ok}
+
 # Pulses of H1 at 0 and H2 at T/2, with H1 - H2 = d = 0.01 T. Line k is
 # |1 - exp(-j w H1) + (-1)^k (1 - exp(-j w H2))| / k with w = 2 pi k / T, which
 # is 2 |sin(pi k d / T)| / k for odd k and |2 - 2 (-1)^(k/2) cos(pi k d / T)| / k
@@ -315,7 +337,10 @@ test not-settled-alternation {alternation growing around a fixed mean} -body {
 # ------------------------------------------------------------------------------
 
 # 34 input periods at a 0.1 ns step with 0.3 ns edges, 21,250 rows
-test speed {a 32-period window of 0.1 ns data within 5 s} -body {
+# Tcl's own command count is held, not seconds, so a shared machine cannot
+# make the case fail. Reading and measuring these rows takes about 2.8
+# million commands, and a step quadratic in the rows would take billions.
+test speed {a 32-period window of 0.1 ns data within 6 million commands} -body {
     set half [expr {$period / 2}]
     set ramp 0.3e-9
     set rows {}
@@ -334,10 +359,10 @@ test speed {a 32-period window of 0.1 ns data within 5 s} -body {
         lappend rows [format "%.6e %.6f" $time $value]
     }
     set path [scratch_file speed.txt [join $rows \n]\n]
-    set begin [clock milliseconds]
+    set begin [info cmdcount]
     set result [measure::clock_figures [measure::read_wave $path] $period $vdd $period 32]
-    set elapsed [expr {([clock milliseconds] - $begin) / 1000.0}]
-    list [expr {$elapsed < 5.0}] [dict get $result cycles_out] \
+    set commands [expr {[info cmdcount] - $begin}]
+    list [expr {$commands < 6000000}] [dict get $result cycles_out] \
         [near [dict get $result duty_min] 50.0 $duty_tolerance] \
         [near [dict get $result duty_max] 50.0 $duty_tolerance]
 } -result {1 64 ok ok}

@@ -5,14 +5,83 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require settled
 
 set root   $::bench::root
-set corner [::bench::corner]
+set script [file normalize [info script]]
+
+# Whole-circuit runs at once, each with one ngspice thread
+set jobs 4
 
 # ------------------------------------------------------------------------------
-# Squarer thresholds
+# One code, run as a worker in its own folder
+# ------------------------------------------------------------------------------
+if {[lindex $argv 0] eq "-evaluate"} {
+    lassign [lrange $argv 1 end] thr_hi thr_lo dly
+    set corner [::bench::corner]
+    set folder [file join [dict get $corner dir] code_${thr_hi}_${thr_lo}_${dly}]
+    file mkdir $folder
+    dict set corner dir $folder
+    set code [dict create thr_hi $thr_hi thr_lo $thr_lo dly $dly]
+    if {[catch {::settled::run $corner $code 0.8 16 trim} figures]} {
+        puts stderr "trim: code $thr_hi/$thr_lo/$dly: $figures"
+        exit 1
+    }
+    puts "duty = [::measure::mean [dict get $figures duties]]"
+    puts "period_alternation = [dict get $figures period_alternation_pts]"
+    exit 0
+}
+
+set corner [::bench::corner]
+set measured [dict create]
+
+# Runs every code not yet measured, a few at a time. A code whose wave is
+# refused (not doubled or not settled) is kept as unusable.
+proc evaluate {codes} {
+    global jobs script measured
+    set waiting {}
+    foreach code $codes {
+        if {![dict exists $measured $code] && $code ni $waiting} {
+            lappend waiting $code
+        }
+    }
+    while {[llength $waiting] > 0} {
+        set batch [lrange $waiting 0 [expr {$jobs - 1}]]
+        set waiting [lrange $waiting $jobs end]
+        set channels {}
+        foreach code $batch {
+            lappend channels [open |[list [info nameofexecutable] $script -evaluate {*}$code 2>@1] r]
+        }
+        foreach code $batch channel $channels {
+            set output [read $channel]
+            set result [dict create usable 0]
+            if {[catch {close $channel} message]} {
+                puts stderr "trim: code [join $code /] unusable: [string trim $output]"
+            } elseif {[regexp -line {^duty = (\S+)$} $output -> duty]
+                      && [regexp -line {^period_alternation = (\S+)$} $output -> alternation]} {
+                set result [dict create usable 1 duty $duty alternation $alternation]
+                puts stderr [format "trim: thr_hi %d thr_lo %d dly %2d  duty %.3f %%  period alternation %.3f" \
+                    {*}$code $duty $alternation]
+            } else {
+                puts stderr "trim: code [join $code /] printed no figures"
+            }
+            dict set measured $code $result
+        }
+    }
+}
+
+proc figure {code name} {
+    global measured
+    set result [dict get $measured $code]
+    if {![dict get $result usable]} {
+        return ""
+    }
+    return [dict get $result $name]
+}
+
+# ------------------------------------------------------------------------------
+# Squarer bench, starting thresholds
 # ------------------------------------------------------------------------------
 # The squarer bench sweeps each threshold with the other at code 4. Each code
 # moves one threshold only, so the two offsets from the middle add, and the
-# pair predicted nearest 50 % is taken.
+# pair predicted nearest 50 % is the start of the search.
 proc squarer_figures {corner} {
     set handle [open [file join $::bench::root benches squarer.sp] r]
     set lines [split [read $handle] \n]
@@ -46,80 +115,142 @@ for {set hi 0} {$hi < 8} {incr hi} {
 lassign $best -> thr_hi thr_lo sq_duty
 
 # ------------------------------------------------------------------------------
-# Delay-line code
+# Squarer code on the whole circuit
 # ------------------------------------------------------------------------------
-# Duty falls with the code. Bisection finds the first code at or below 50 %,
-# then the nearer of it and the code below is kept.
-set code [dict create thr_hi $thr_hi thr_lo $thr_lo dly 0]
-set measured [dict create]
-
-proc duty_at {dly} {
-    global corner code measured
-    if {![dict exists $measured $dly]} {
-        dict set code dly $dly
-        set figures [::settled::run $corner $code 0.8 16 trim_$dly]
-        dict set measured $dly [::measure::mean [dict get $figures duties]]
-        puts stderr [format "trim: dly %2d  duty %.3f %%" $dly [dict get $measured $dly]]
-    }
-    return [dict get $measured $dly]
-}
-
-set low 0
-set high 15
-if {[duty_at $high] > 50.0} {
-    set low $high
-} elseif {[duty_at $low] <= 50.0} {
-    set high $low
-} else {
-    while {$high - $low > 1} {
-        set middle_code [expr {($low + $high)/2}]
-        if {[duty_at $middle_code] > 50.0} {
-            set low $middle_code
-        } else {
-            set high $middle_code
+# Everything in the reference path makes alternate output periods long and
+# short, which only the squarer's codes remove, so the pair with the least
+# difference between odd and even output periods is kept. The search moves to
+# the best neighbour until the centre is best.
+set dly 7
+for {set round 0} {$round < 8} {incr round} {
+    set centre [list $thr_hi $thr_lo $dly]
+    set candidates [list $centre]
+    foreach {step_hi step_lo} {1 0 -1 0 0 1 0 -1} {
+        set hi [expr {$thr_hi + $step_hi}]
+        set lo [expr {$thr_lo + $step_lo}]
+        if {$hi >= 0 && $hi <= 7 && $lo >= 0 && $lo <= 7} {
+            lappend candidates [list $hi $lo $dly]
         }
     }
-}
-set dly $high
-foreach candidate [list [expr {$high - 1}] $high [expr {$high + 1}]] {
-    if {$candidate < 0 || $candidate > 15} continue
-    if {abs([duty_at $candidate] - 50.0) < abs([duty_at $dly] - 50.0)} {
-        set dly $candidate
+    evaluate $candidates
+    if {[figure $centre alternation] eq ""} {
+        puts stderr "trim: the whole circuit does not double at [join $centre /]"
+        exit 1
     }
+    set chosen $centre
+    foreach candidate $candidates {
+        set alternation [figure $candidate alternation]
+        if {$alternation ne "" && $alternation < [figure $chosen alternation]} {
+            set chosen $candidate
+        }
+    }
+    if {$chosen eq $centre} break
+    lassign $chosen thr_hi thr_lo
 }
-set duty [duty_at $dly]
 
 # ------------------------------------------------------------------------------
-# Record
+# Delay-line code
 # ------------------------------------------------------------------------------
-set columns {process res cap thr_hi thr_lo dly sq_duty_pct duty_pct netlist_hash}
+# Every code is run, so the record holds the whole duty curve, and the code
+# nearest 50 % is kept.
+set codes {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend codes [list $thr_hi $thr_lo $code]
+}
+evaluate $codes
+set dly ""
+foreach code $codes {
+    set duty [figure $code duty]
+    if {$duty eq ""} continue
+    if {$dly eq "" || abs($duty - 50.0) < abs([figure [list $thr_hi $thr_lo $dly] duty] - 50.0)} {
+        set dly [lindex $code 2]
+    }
+}
+if {$dly eq ""} {
+    puts stderr "trim: no delay-line code gives a doubled, settled output"
+    exit 1
+}
+set duty [figure [list $thr_hi $thr_lo $dly] duty]
+set alternation [figure [list $thr_hi $thr_lo $dly] alternation]
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+set key [list [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
+
+proc same_key {row key} {
+    return [expr {[list [dict get $row process] [dict get $row res] [dict get $row cap]] eq $key}]
+}
+
+set columns {process res cap thr_hi thr_lo dly sq_duty_pct duty_pct period_alternation_pts netlist_hash}
 set path [file join $root trim codes.csv]
 set rows {}
 if {[file exists $path]} {
     foreach row [::bench::read_codes] {
-        if {[dict get $row process] eq [dict get $corner process]
-            && [dict get $row res] eq [dict get $corner res]
-            && [dict get $row cap] eq [dict get $corner cap]} continue
-        lappend rows $row
+        if {![same_key $row $key]} {
+            lappend rows $row
+        }
     }
 }
-lappend rows [dict create process [dict get $corner process] res [dict get $corner res] \
-    cap [dict get $corner cap] thr_hi $thr_hi thr_lo $thr_lo dly $dly \
-    sq_duty_pct [format %.3f $sq_duty] duty_pct [format %.3f $duty] \
+lappend rows [dict create process [lindex $key 0] res [lindex $key 1] cap [lindex $key 2] \
+    thr_hi $thr_hi thr_lo $thr_lo dly $dly sq_duty_pct [format %.3f $sq_duty] \
+    duty_pct [format %.3f $duty] period_alternation_pts [format %.3f $alternation] \
     netlist_hash [::bench::netlist_hash]]
 
-set handle [open $path w]
-puts $handle "# generated by trim/trim.tcl (make trim); one row per process and passive corner"
-puts $handle [join $columns ,]
-foreach row [lsort -command {apply {{a b} {string compare [dict get $a process] [dict get $b process]}}} $rows] {
-    set fields {}
-    foreach column $columns { lappend fields [dict get $row $column] }
-    puts $handle [join $fields ,]
+proc write_rows {path title columns rows} {
+    set handle [open $path w]
+    puts $handle "# generated by trim/trim.tcl (make trim); $title"
+    puts $handle [join $columns ,]
+    if {"dly" in $columns} {
+        set rows [lsort -integer -command {apply {{a b} {expr {[dict get $a dly] - [dict get $b dly]}}}} $rows]
+    }
+    set rows [lsort -command {apply {{a b} {
+        string compare [dict get $a process]/[dict get $a res]/[dict get $a cap] \
+                       [dict get $b process]/[dict get $b res]/[dict get $b cap]
+    }}} $rows]
+    foreach row $rows {
+        set fields {}
+        foreach column $columns {
+            if {[dict exists $row $column]} {
+                lappend fields [dict get $row $column]
+            } else {
+                lappend fields ""
+            }
+        }
+        puts $handle [join $fields ,]
+    }
+    close $handle
 }
-close $handle
+write_rows $path "one row per process and passive corner" $columns $rows
 
-::bench::report thr_hi      $thr_hi %d
-::bench::report thr_lo      $thr_lo %d
-::bench::report dly         $dly %d
-::bench::report sq_duty_pct $sq_duty
-::bench::report duty_pct    $duty
+# Duty against delay-line code at the chosen squarer code
+set curve_columns {process res cap thr_hi thr_lo dly duty_pct}
+set curve_path [file join $root trim duty_by_code.csv]
+set curve {}
+if {[file exists $curve_path]} {
+    set handle [open $curve_path r]
+    set header ""
+    foreach line [split [read $handle] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line ,]
+        if {$header eq ""} { set header $fields; continue }
+        set row [dict create]
+        foreach column $header value $fields { dict set row $column $value }
+        if {![same_key $row $key]} { lappend curve $row }
+    }
+    close $handle
+}
+foreach code $codes {
+    set value [figure $code duty]
+    if {$value eq ""} { set value unusable } else { set value [format %.3f $value] }
+    lappend curve [dict create process [lindex $key 0] res [lindex $key 1] cap [lindex $key 2] \
+        thr_hi $thr_hi thr_lo $thr_lo dly [lindex $code 2] duty_pct $value]
+}
+write_rows $curve_path "mean output duty against dly, 16-cycle window" $curve_columns $curve
+
+::bench::report thr_hi                 $thr_hi %d
+::bench::report thr_lo                 $thr_lo %d
+::bench::report dly                    $dly %d
+::bench::report sq_duty_pct            $sq_duty
+::bench::report duty_pct               $duty
+::bench::report period_alternation_pts $alternation
