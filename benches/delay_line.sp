@@ -5,22 +5,35 @@ delay line block testbench
 
 .include cells/dbl_line.spice
 
+.param period=62.5n
+.param slot=93.75n
+
 * ------------------------------------------------------------------------------
-* Supplies and code pins
+* Supplies
 * ------------------------------------------------------------------------------
 * The input drivers have their own supply, so Vline carries the line's power alone.
 Vline  vdd    0 {vdd}
 Vdrive vdrive 0 {vdd}
-Vdly0  dly0   0 0
-Vdly1  dly1   0 0
-Vdly2  dly2   0 0
-Vdly3  dly3   0 0
+
+* ------------------------------------------------------------------------------
+* Code pins, a binary count of one code a slot
+* ------------------------------------------------------------------------------
+* Period 0 settles at code 0, and code c then holds for a slot of three input
+* edges, starting 1 ns before the first. That edge is not measured, because a
+* bottom plate released while its stage is high is driven below vss by the
+* next falling edge, which it delayed by up to 0.66 ns. The two edges after it
+* agree with separate runs per code to within 9 ps, at half the CPU time. A
+* delay must end before the next slot starts, which bounds it at 30 ns.
+Vdly0  dly0 0 pulse(0 {vdd} {period+slot+4.5n}   0.1n 0.1n {slot-0.1n}   {2*slot})
+Vdly1  dly1 0 pulse(0 {vdd} {period+2*slot+4.5n} 0.1n 0.1n {2*slot-0.1n} {4*slot})
+Vdly2  dly2 0 pulse(0 {vdd} {period+4*slot+4.5n} 0.1n 0.1n {4*slot-0.1n} {8*slot})
+Vdly3  dly3 0 pulse(0 {vdd} {period+8*slot+4.5n} 0.1n 0.1n {8*slot-0.1n} {16*slot})
 
 * ------------------------------------------------------------------------------
 * 16 MHz drive, quadrature input T/4 + 1 ns behind
 * ------------------------------------------------------------------------------
-Vsq   sq_src   0 pulse(0 {vdd} 5n    0.5n 0.5n 30.75n 62.5n)
-Vquad quad_src 0 pulse(0 {vdd} 21.6n 0.5n 0.5n 30.75n 62.5n)
+Vsq   sq_src   0 pulse(0 {vdd} 5n    0.5n 0.5n 30.75n {period})
+Vquad quad_src 0 pulse(0 {vdd} 21.6n 0.5n 0.5n 30.75n {period})
 Rsq   sq_src   sq_gate   1k
 Rquad quad_src quad_gate 1k
 XMNDS ref_in   sq_gate   0      0      sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -43,75 +56,87 @@ set num_threads=1
 save v(ref_in) v(ref_out) v(quad_in) v(quad_out) i(vline)
 let supply = @vline[dc]
 let half = supply/2
-set level = "$&supply"
+let period = 62.5e-9
+let slot = 1.5*period
 set threshold = "$&half"
 set failed = 0
+
+tran 0.1n 1567n
 
 * Every measure writes to /dev/null, so only the figures below reach the log. Each
 * result starts at a sentinel that a failed measure leaves in place.
 
 * ------------------------------------------------------------------------------
-* Fixed channel and power at code 7
+* Fixed channel and power, in the slot at code 7
 * ------------------------------------------------------------------------------
-alter vdly0 dc = $level
-alter vdly1 dc = $level
-alter vdly2 dc = $level
-alter vdly3 dc = 0
-tran 0.1n 195n
+* The last period of the slot, after its unmeasured edge
+let stop = period + 8*slot
+let start = stop - period
+set start = "$&start"
+set stop = "$&stop"
+let in_rise = -1
+let in_fall = -1
+let out_rise = -1
+let out_fall = -1
+let line_charge = 1
+meas tran in_rise when v(quad_in)=$threshold rise=1 td=$start > /dev/null
+meas tran in_fall when v(quad_in)=$threshold fall=1 td=$start > /dev/null
+set in_rise = "$&in_rise"
+set in_fall = "$&in_fall"
+meas tran out_rise when v(quad_out)=$threshold rise=1 td=$in_rise > /dev/null
+meas tran out_fall when v(quad_out)=$threshold fall=1 td=$in_fall > /dev/null
+meas tran line_charge integ i(vline) from=$start to=$stop > /dev/null
+let fixed_rise = out_rise - in_rise
+let fixed_fall = out_fall - in_fall
 
-* Edges of the third period, power over the second and third
-let fixed_rise = -1
-let fixed_fall = -1
-let line_current = 1
-meas tran fixed_rise trig v(quad_in) val=$threshold rise=1 td=175n targ v(quad_out) val=$threshold rise=1 td=175n > /dev/null
-meas tran fixed_fall trig v(quad_in) val=$threshold fall=1 td=144n targ v(quad_out) val=$threshold fall=1 td=144n > /dev/null
-meas tran line_current avg i(vline) from=70n to=195n > /dev/null
-
-if fixed_rise > 0 & fixed_fall > 0
+set fixed_mean = -1
+if in_rise > 0 & in_fall > 0 & out_rise > 0 & out_fall > 0 & fixed_rise < period/2 & fixed_fall < period/2
   let fixed_rise_ns = fixed_rise*1e9
   let fixed_fall_ns = fixed_fall*1e9
   let fixed_mean = (fixed_rise + fixed_fall)/2
+  let fixed_mean_ns = fixed_mean*1e9
   set fixed_mean = "$&fixed_mean"
   echo "fixed_rise_ns = $&fixed_rise_ns"
   echo "fixed_fall_ns = $&fixed_fall_ns"
-  if line_current < 0
-    let power_uw = -line_current*supply*1e6
-    echo "power_uw = $&power_uw"
-  end
+  echo "fixed_mean_ns = $&fixed_mean_ns"
 else
-  set fixed_mean = -1
   set failed = 1
 end
-destroy all
+if line_charge < 0
+  let power_uw = -line_charge/period*supply*1e6
+  echo "power_uw = $&power_uw"
+else
+  set failed = 1
+end
 
 * ------------------------------------------------------------------------------
 * Trimmed channel, codes 0 to 15
 * ------------------------------------------------------------------------------
+* A delay that ends after its slot fails the sweep, since the next code
+* would have moved it.
 set skew_max = 0
 set previous_mean = -1
 set matched = -1
+set mean_code7 = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let value = $code
-  let bit0 = value - 2*floor(value/2)
-  let bit1 = floor(value/2) - 2*floor(value/4)
-  let bit2 = floor(value/4) - 2*floor(value/8)
-  let bit3 = floor(value/8)
-  let level0 = bit0*supply
-  let level1 = bit1*supply
-  let level2 = bit2*supply
-  let level3 = bit3*supply
-  alter vdly0 dc = $&level0
-  alter vdly1 dc = $&level1
-  alter vdly2 dc = $&level2
-  alter vdly3 dc = $&level3
-  tran 0.1n 195n
+  let start = period + value*slot + period/2
+  let stop = period + (value + 1)*slot + 4.5e-9
+  set start = "$&start"
+  let in_rise = -1
+  let in_fall = -1
+  let out_rise = -1
+  let out_fall = -1
+  meas tran in_rise when v(ref_in)=$threshold rise=1 td=$start > /dev/null
+  meas tran in_fall when v(ref_in)=$threshold fall=1 td=$start > /dev/null
+  set in_rise = "$&in_rise"
+  set in_fall = "$&in_fall"
+  meas tran out_rise when v(ref_out)=$threshold rise=1 td=$in_rise > /dev/null
+  meas tran out_fall when v(ref_out)=$threshold fall=1 td=$in_fall > /dev/null
+  let delay_rise = out_rise - in_rise
+  let delay_fall = out_fall - in_fall
 
-  let delay_rise = -1
-  let delay_fall = -1
-  meas tran delay_rise trig v(ref_in) val=$threshold rise=1 td=158n targ v(ref_out) val=$threshold rise=1 td=158n > /dev/null
-  meas tran delay_fall trig v(ref_in) val=$threshold fall=1 td=128n targ v(ref_out) val=$threshold fall=1 td=128n > /dev/null
-
-  if delay_rise > 0 & delay_fall > 0
+  if in_rise > 0 & in_fall > 0 & out_rise > 0 & out_fall > 0 & out_rise < stop & out_fall < stop
     let rise_ns = delay_rise*1e9
     let fall_ns = delay_fall*1e9
     echo "rise_ns_code$code = $&rise_ns"
@@ -125,6 +150,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
     if value = 0
       set mean_first = "$&mean"
+    end
+    if value = 7
+      set mean_code7 = "$&mean"
     end
     if value = 15
       set mean_last = "$&mean"
@@ -141,16 +169,23 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set failed = 1
     set previous_mean = -1
   end
-  destroy all
 end
 
 * ------------------------------------------------------------------------------
 * Derived figures, only from a complete sweep
 * ------------------------------------------------------------------------------
+* The unloaded delay is that of a channel with no cmim unit at all, so a
+* channel carrying n units in all takes unloaded_ns + n*unit_ns.
 if $failed = 0
-  let unit_ns = ($mean_last - $mean_first)/15*1e9
+  let span_ns = ($mean_last - $mean_first)*1e9
+  let unit_ns = span_ns/15
   let skew_max_ns = $skew_max*1e9
+  let offset_code7_ns = ($fixed_mean - $mean_code7)*1e9
+  let unloaded_ns = $fixed_mean*1e9 - 7.5*unit_ns
+  echo "span_ns = $&span_ns"
   echo "unit_ns = $&unit_ns"
+  echo "unloaded_ns = $&unloaded_ns"
+  echo "offset_code7_ns = $&offset_code7_ns"
   echo "skew_max_ns = $&skew_max_ns"
   let matched = $matched
   if matched >= 0
