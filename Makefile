@@ -11,7 +11,7 @@ TRIM_AT  := --at temp=27 --at vdd=1.2
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test:
+test: layout
 	tclsh tests/all.tcl
 
 unit:
@@ -23,6 +23,12 @@ lock:
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := dbl_delay dbl_line
+
+.PHONY: layout rules
+
 # Magic reports a script error and still exits 0, so a layout counts as built
 # only when its GDS has been written afresh.
 layout:

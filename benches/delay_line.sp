@@ -6,7 +6,7 @@ delay line block testbench
 .include cells/dbl_line.spice
 
 .param period=62.5n
-.param slot=93.75n
+.param slot=125n
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -18,12 +18,13 @@ Vdrive vdrive 0 {vdd}
 * ------------------------------------------------------------------------------
 * Code pins, a binary count of one code a slot
 * ------------------------------------------------------------------------------
-* Period 0 settles at code 0, and code c then holds for a slot of three input
-* edges, starting 1 ns before the first. That edge is not measured, because a
-* bottom plate released while its stage is high is driven below vss by the
-* next falling edge, which it delayed by up to 0.66 ns. The two edges after it
-* agree with separate runs per code to within 9 ps, at half the CPU time. A
-* delay must end before the next slot starts, which bounds it at 30 ns.
+* Period 0 settles at code 0, and code c then holds for a slot of four input
+* edges, starting 0.5 ns before the first. That edge is not measured, because
+* a bottom plate released while its stage is high is driven below vss by the
+* next falling edge, which it delayed by up to 0.66 ns. The second and third
+* edges agree with separate runs per code to within 9 ps. A delay must end
+* before the next slot starts, which bounds it at 60 ns, enough for slow_cold.
+* A 0.2 ns maximum step reads within 5 ps of a 0.1 ns one, at 70 % of its CPU.
 Vdly0  dly0 0 pulse(0 {vdd} {period+slot+4.5n}   0.1n 0.1n {slot-0.1n}   {2*slot})
 Vdly1  dly1 0 pulse(0 {vdd} {period+2*slot+4.5n} 0.1n 0.1n {2*slot-0.1n} {4*slot})
 Vdly2  dly2 0 pulse(0 {vdd} {period+4*slot+4.5n} 0.1n 0.1n {4*slot-0.1n} {8*slot})
@@ -57,11 +58,11 @@ save v(ref_in) v(ref_out) v(quad_in) v(quad_out) i(vline)
 let supply = @vline[dc]
 let half = supply/2
 let period = 62.5e-9
-let slot = 1.5*period
+let slot = 2*period
 set threshold = "$&half"
 set failed = 0
 
-tran 0.1n 1567n
+tran 0.1n 2067n 0 0.2n
 
 * Every measure writes to /dev/null, so only the figures below reach the log. Each
 * result starts at a sentinel that a failed measure leaves in place.

@@ -86,13 +86,4 @@ XMPS3 vss  schm ps1  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.05p as=0.05p pd=0.98u
 * ------------------------------------------------------------------------------
 XMNB  out  schm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; drives the line input and its route
 XMPB  out  schm vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; twice the nmos for equal edges
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* tri spans the integrator and coupling arrays.
-CWTRI  tri  vss 15f
-CWGATE gate vss 3f
-CWAMP  amp  vss 2f
-CWSHRP sharp vss 1f
 .ends dbl_delay

@@ -51,10 +51,6 @@ XMNBD     vbn          vbn          vss          vss sg13_lv_nmos w=0.5u l=0.5u 
 XCDN      vbn          vss          cap_cmim w=10u l=10u
 XCDP      vdd          vbp          cap_cmim w=10u l=10u
 
-* Both bias lines run the length of the interleaved channels.
-CWBN      vbn          vss          5f
-CWBP      vbp          vss          5f
-
 * ------------------------------------------------------------------------------
 * Trimmed channel, load set by dly[3:0]
 * ------------------------------------------------------------------------------
@@ -87,8 +83,6 @@ XCR1B3A   ref1         ref1_bit3    cap_cmim w=2.04u l=2.04u
 XCR1B3B   ref1         ref1_bit3    cap_cmim w=2.04u l=2.04u
 XCR1B3C   ref1         ref1_bit3    cap_cmim w=2.04u l=2.04u
 XCR1B3D   ref1         ref1_bit3    cap_cmim w=2.04u l=2.04u
-* Route from the stage to the shared cmim array
-CWR1      ref1         vss          2f
 XCR1P1    ref1         vss          cap_cmim w=2.04u l=2.04u   ; pre-load, half unit
 
 * Stage 2
@@ -109,7 +103,6 @@ XCR2B3A   ref2         ref2_bit3    cap_cmim w=2.04u l=2.04u
 XCR2B3B   ref2         ref2_bit3    cap_cmim w=2.04u l=2.04u
 XCR2B3C   ref2         ref2_bit3    cap_cmim w=2.04u l=2.04u
 XCR2B3D   ref2         ref2_bit3    cap_cmim w=2.04u l=2.04u
-CWR2      ref2         vss          2f
 XCR2P1    ref2         vss          cap_cmim w=1.43u l=1.43u   ; pre-load, quarter unit
 
 * Stage 3
@@ -130,7 +123,6 @@ XCR3B3A   ref3         ref3_bit3    cap_cmim w=2.04u l=2.04u
 XCR3B3B   ref3         ref3_bit3    cap_cmim w=2.04u l=2.04u
 XCR3B3C   ref3         ref3_bit3    cap_cmim w=2.04u l=2.04u
 XCR3B3D   ref3         ref3_bit3    cap_cmim w=2.04u l=2.04u
-CWR3      ref3         vss          2f
 XCR3P1    ref3         vss          cap_cmim w=1.43u l=1.43u   ; pre-load, quarter unit
 
 * Stage 4
@@ -151,7 +143,6 @@ XCR4B3A   ref4         ref4_bit3    cap_cmim w=2.04u l=2.04u
 XCR4B3B   ref4         ref4_bit3    cap_cmim w=2.04u l=2.04u
 XCR4B3C   ref4         ref4_bit3    cap_cmim w=2.04u l=2.04u
 XCR4B3D   ref4         ref4_bit3    cap_cmim w=2.04u l=2.04u
-CWR4      ref4         vss          2f
 XCR4P1    ref4         vss          cap_cmim w=2.04u l=2.04u   ; pre-load, half unit
 
 * Output buffer
@@ -187,7 +178,6 @@ XCQ1B3A   quad1        quad1_bit3   cap_cmim w=2.04u l=2.04u
 XCQ1B3B   quad1        quad1_bit3   cap_cmim w=2.04u l=2.04u
 XCQ1B3C   quad1        quad1_bit3   cap_cmim w=2.04u l=2.04u
 XCQ1B3D   quad1        quad1_bit3   cap_cmim w=2.04u l=2.04u
-CWQ1      quad1        vss          2f
 
 * Stage 2
 XMPSQ2    quad2_up     vbp          vdd          vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u   ; as the trimmed channel
@@ -208,7 +198,6 @@ XCQ2B3B   quad2        quad2_bit3   cap_cmim w=2.04u l=2.04u
 XCQ2B3C   quad2        quad2_bit3   cap_cmim w=2.04u l=2.04u
 XCQ2B3D   quad2        quad2_bit3   cap_cmim w=2.04u l=2.04u
 XCQ2X     quad2        vss          cap_cmim w=1.43u l=1.43u   ; extra quarter unit
-CWQ2      quad2        vss          2f
 
 * Stage 3
 XMPSQ3    quad3_up     vbp          vdd          vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u   ; as the trimmed channel
@@ -229,7 +218,6 @@ XCQ3B3B   quad3        quad3_bit3   cap_cmim w=2.04u l=2.04u
 XCQ3B3C   quad3        quad3_bit3   cap_cmim w=2.04u l=2.04u
 XCQ3B3D   quad3        quad3_bit3   cap_cmim w=2.04u l=2.04u
 XCQ3X     quad3        vss          cap_cmim w=1.43u l=1.43u   ; extra quarter unit
-CWQ3      quad3        vss          2f
 
 * Stage 4
 XMPSQ4    quad4_up     vbp          vdd          vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u   ; as the trimmed channel
@@ -249,7 +237,6 @@ XCQ4B3A   quad4        quad4_bit3   cap_cmim w=2.04u l=2.04u
 XCQ4B3B   quad4        quad4_bit3   cap_cmim w=2.04u l=2.04u
 XCQ4B3C   quad4        quad4_bit3   cap_cmim w=2.04u l=2.04u
 XCQ4B3D   quad4        quad4_bit3   cap_cmim w=2.04u l=2.04u
-CWQ4      quad4        vss          2f
 
 * Output buffer
 XMNBQ1    quad_buffer  quad4        vss          vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; as the trimmed channel
