@@ -16,7 +16,8 @@ XSCHMITT amp_out sq thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 vdd vss
 * ------------------------------------------------------------------------------
 * Quadrature path and delay line
 * ------------------------------------------------------------------------------
-XDELAY   sq quad trip_dl trip_dl vdd vss dbl_delay
+XDELAY   sq quad trip_dl bias_dl vdd vss dbl_delay
+XSERVO   qd sq trip_dl bias_dl vdd vss dbl_servo
 XLINE    sq ref quad qd dly0 dly1 dly2 dly3 vdd vss dbl_line
 
 * ------------------------------------------------------------------------------
@@ -33,4 +34,8 @@ CWAMP    amp_out vss 5f
 CWQUAD   quad    vss 10f
 CWREF    ref     vss 5f
 CWQD     qd      vss 5f
+* The servo sits beside the delay element, so its nets are short.
+CWQDS    qd      vss 5f
+CWTRIP   trip_dl vss 3f
+CWBIAS   bias_dl vss 3f
 .ends dbl_top

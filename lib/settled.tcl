@@ -16,20 +16,45 @@ namespace eval ::settled {
 # settles to, plus the shape that it has at that phase in a short pass. The
 # levels are known without a long run. A coupled node's mean is its bias,
 # taken from the operating point of this same sample, the integrator's mean
-# is the mean of sq, and clk_in's mean is the sine's offset. Two passes of
-# four periods are run, the first from the levels alone, and only shapes are
-# taken from them, which settle within a period or two.
+# is the mean of sq, clk_in's mean is the sine's offset, and each sense
+# filter's mean is half the mean of the clock that feeds its divider.
 #
-# Each entry is {node kind argument}: kind "bias" takes the operating point
-# of the argument node, "source" the mean of the argument node over the
-# pass, "fixed" the argument itself, and "shape" the node's own value at the
-# phase, with no level.
+# The servo's correction is the one level that depends on the sample, so it
+# is found in the passes themselves. The duty of qd is measured with the
+# correction at zero, and the correction that puts it at 50 % follows from
+# the swing of the triangle at the amplifier's gate, since moving the bias by
+# the whole swing moves the duty by 100 %. The third pass takes the shapes
+# at that correction, and the main run starts from them. The sense filters
+# start at their levels for a qd of exactly 50 %, so that the servo holds its
+# correction through the passes.
+#
+# Each entry is {node kind argument}:
+#   fixed    the argument, a level in volts
+#   bias     the operating point of the argument node
+#   servo    the operating point of the argument node plus the correction
+#   held     the same, with no shape, for the servo's integrating capacitor
+#   supply   the argument times the supply
+#   source   the mean over the pass of the argument node, times its scale
+#   shape    no level, the node's own value at the phase; the first pass
+#            starts it at the supply plus the argument, or at its operating
+#            point where the argument is empty
 namespace eval ::settled {
     variable starts {
         {clk_in              fixed  0.6}
         {xtop.xsquare.gate   bias   xtop.bias_sq}
-        {xtop.xdelay.tri     source xtop.sq}
-        {xtop.xdelay.gate    bias   xtop.bias_dl}
+        {xtop.xdelay.tri     source {xtop.sq 1}}
+        {xtop.xdelay.gate    servo  xtop.trip_dl}
+        {xtop.bias_dl        servo  xtop.trip_dl}
+        {xtop.xservo.hold    held   xtop.trip_dl}
+        {xtop.xservo.divp    supply 0.25}
+        {xtop.xservo.rfp1    supply 0.25}
+        {xtop.xservo.rfp2    supply 0.25}
+        {xtop.xservo.sensp   supply 0.25}
+        {xtop.xservo.divn    supply 0.25}
+        {xtop.xservo.rfn1    supply 0.25}
+        {xtop.xservo.rfn2    supply 0.25}
+        {xtop.xservo.sensn   supply 0.25}
+        {xtop.xservo.active  shape  -0.15}
         {xtop.amp_out        shape  {}}
         {xtop.xdelay.amp     shape  {}}
     }
@@ -37,17 +62,21 @@ namespace eval ::settled {
     # Inner nodes of the rppd strings, which the operating point leaves on a
     # straight line several millivolts from their periodic values.
     for {set index 1} {$index < 8} {incr index} {
-        lappend starts [list xtop.xdelay.ri$index source xtop.sq]
-        lappend starts [list xtop.xdelay.rb$index bias   xtop.bias_dl]
+        lappend starts [list xtop.xdelay.ri$index source {xtop.sq 1}]
+        lappend starts [list xtop.xdelay.rb$index servo  xtop.trip_dl]
+        lappend starts [list xtop.xservo.rz$index servo  xtop.trip_dl]
     }
+
+    # Clamp on the start's correction
+    variable correction_limit 0.08
 }
 
 proc ::settled::control {stop save {step 0.3n}} {
     variable starts
+    variable correction_limit
     set period $::bench::period
     set from   [expr {2*$period}]
     set to     [expr {3*$period}]
-    set pass   [expr {4*$period}]
 
     set params {}
     set ics {}
@@ -55,6 +84,7 @@ proc ::settled::control {stop save {step 0.3n}} {
     set ops {}
     set first {}
     set measures {}
+    set values {}
     set index 0
     foreach entry $starts {
         lassign $entry node kind argument
@@ -66,27 +96,48 @@ proc ::settled::control {stop save {step 0.3n}} {
         # Means are integrals over one whole period, because meas avg with
         # from= drops the part-step after from and reads about 1 mV high.
         switch -- $kind {
+            fixed {
+                lappend first "alterparam start$index = $argument"
+                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
+                lappend values "let value$index = $argument + now$index - area$index/$period"
+            }
             bias {
                 lappend ops "set level$index = \"\$&v($argument)\""
                 lappend first "alterparam start$index = \$level$index"
                 lappend measures "meas tran area$index integ v($node) from=$from to=$to"
-                lappend measures "let value$index = \$level$index + now$index - area$index/$period"
+                lappend values "let value$index = \$level$index + now$index - area$index/$period"
+            }
+            servo {
+                lappend ops "set level$index = \"\$&v($argument)\""
+                lappend first "alterparam start$index = \$level$index"
+                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
+                lappend values "let value$index = \$level$index + \$correction + now$index - area$index/$period"
+            }
+            held {
+                lappend ops "set level$index = \"\$&v($argument)\""
+                lappend first "alterparam start$index = \$level$index"
+                lappend values "let value$index = \$level$index + \$correction"
+            }
+            supply {
+                lappend first "let first$index = $argument*v(vdd)" "alterparam start$index = \$&first$index"
+                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
+                lappend values "let value$index = $argument*\$supply + now$index - area$index/$period"
             }
             source {
-                lappend saves "v($argument)"
-                lappend first "let half = v(vdd)/2" "alterparam start$index = \$&half"
-                lappend measures "meas tran area$index  integ v($node)     from=$from to=$to"
-                lappend measures "meas tran level$index integ v($argument) from=$from to=$to"
-                lappend measures "let value$index = (level$index - area$index)/$period + now$index"
-            }
-            fixed {
-                lappend first "alterparam start$index = $argument"
-                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
-                lappend measures "let value$index = $argument + now$index - area$index/$period"
+                lassign $argument source scale
+                lappend saves "v($source)"
+                lappend first "let first$index = $scale*v(vdd)/2" "alterparam start$index = \$&first$index"
+                lappend measures "meas tran area$index  integ v($node)   from=$from to=$to"
+                lappend measures "meas tran level$index integ v($source) from=$from to=$to"
+                lappend values "let value$index = ($scale*level$index - area$index)/$period + now$index"
             }
             shape {
-                lappend first "alterparam start$index = \$&v($node)"
-                lappend measures "let value$index = now$index"
+                if {$argument eq ""} {
+                    lappend first "alterparam start$index = \$&v($node)"
+                } else {
+                    lappend first "let first$index = v(vdd) + $argument" "alterparam start$index = \$&first$index"
+                }
+                lappend values "let value$index = now$index"
             }
             default {
                 error "settled: unknown start kind $kind for $node"
@@ -94,18 +145,31 @@ proc ::settled::control {stop save {step 0.3n}} {
         }
         incr index
     }
-    for {set i 0} {$i < $index} {incr i} {
-        lappend measures "echo \"start_$i = \$&value$i\""
-        lappend measures "alterparam start$i = \$&value$i"
-    }
-    lappend measures reset
+    set count $index
+    lappend saves "v(xtop.qd)"
+    lappend measures "meas tran qd_area integ v(xtop.qd) from=$from to=$to" \
+        "let duty_error = qd_area/($period*\$supply) - 0.5" \
+        "meas tran gate_high max v(xtop.xdelay.gate) from=$from to=$to" \
+        "meas tran gate_low  min v(xtop.xdelay.gate) from=$from to=$to"
 
-    # Two short passes: the first settles the squarer, whose duty sets the
-    # integrator's mean, and the second takes the shapes from it.
-    set passes {}
-    foreach number {1 2} {
-        lappend passes "tran 0.1n $pass 0 $step" {*}$measures
+    # Correction for the next pass, then every start from this one
+    set restart $values
+    for {set i 0} {$i < $count} {incr i} {
+        lappend restart "alterparam start$i = \$&value$i"
     }
+    lappend restart reset
+
+    set pass [expr {3*$period}]
+    set run "tran 0.1n $pass 0 $step"
+    set passes [list $run {*}$measures {*}$restart]
+    lappend passes $run {*}$measures \
+        "let guess = -duty_error*(gate_high - gate_low)" \
+        "if guess > $correction_limit" "  let guess = $correction_limit" "end" \
+        "if guess < -$correction_limit" "  let guess = -$correction_limit" "end" \
+        "set correction = \"\$&guess\"" \
+        "echo \"start_correction = \$correction\"" \
+        {*}$restart
+    lappend passes $run {*}$measures "echo \"start_duty_error = \$&duty_error\"" {*}$restart
 
     return [string map [list @PARAMS@ [join $params] @ICS@ [join $ics] @OPS@ [join $ops \n] \
         @FIRST@ [join $first \n] @SAVES@ [join [lsort -unique $saves]] @PASSES@ [join $passes \n] \
@@ -117,6 +181,8 @@ Rsine sine clk_in 1k
 
 .control
 op
+set supply = "$&v(vdd)"
+set correction = 0
 @OPS@
 @FIRST@
 reset
@@ -154,7 +220,7 @@ echo "supply_current = $&iavg"
         append body \n [::settled::control $stop "v(clk_out) i(vdd)" $step] $measure
         return [::bench::top_deck $corner "doubler at one code" $amplitude $body]
     }} $corner $code $amplitude $stop $measure]]
-    set values [::bench::echoed $output {supply_current start_0}]
+    set values [::bench::echoed $output {supply_current start_0 start_correction start_duty_error}]
 
     set wave [::measure::read_wave [file join [dict get $corner dir] clk_out.txt]]
     set vdd [dict get $corner vdd]
@@ -172,5 +238,6 @@ echo "supply_current = $&iavg"
     set start [expr {$first - $period/4}]
     set figures [::measure::clock_figures $wave $period $vdd $start $cycles]
     dict set figures power_uw [expr {[dict get $values supply_current]*$vdd*1e6}]
+    dict set figures correction_mv [expr {[dict get $values start_correction]*1e3}]
     return $figures
 }

@@ -1,0 +1,139 @@
+# ==============================================================================
+# servo.tcl    residual duty and settling of the duty servo
+# ==============================================================================
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require bench
+package require measure
+
+# ------------------------------------------------------------------------------
+# Offset steps
+# ------------------------------------------------------------------------------
+# Sigma of the amplifier against its replica is 7.5 mV (3 units against 1, the
+# kit's mismatch), so each run steps 30 mV in from the settled state, one run
+# for each sign.
+set sigma    7.5e-3
+set step_at  0.1e-6
+set stop     3.6e-6
+set band_pct 0.3
+set cycles   4
+
+if {[catch {::bench::corner} corner]} {
+    puts stderr "servo.tcl: $corner"
+    exit 1
+}
+set period $::bench::period
+set vdd    [dict get $corner vdd]
+
+# ------------------------------------------------------------------------------
+# Delay element, fixed channel and servo
+# ------------------------------------------------------------------------------
+# Every slow node starts at its settled level for a zero correction: the
+# triangle at the mean of sq, the gate, bias and integrator at the replica's
+# trip point, the sense nodes at a quarter of vdd and the detector near vdd.
+proc servo_deck {corner sigma step_at stop step} {
+    return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
+        @AT@ $step_at @AT_END@ [expr {$step_at + 1e-9}] @OFFSET@ [expr {4*$sigma}] \
+        @STOP@ $stop @STEP@ $step] {* duty servo against offset steps
+.include @HEADER@
+.include @NETLIST@
+
+.param period=62.5n trip0=0.6 sign=1
+
+Vdd   vdd   0 {vdd}
+Vserv vserv 0 {vdd}
+
+* The first rising edge comes a quarter period in, so the triangle starts at
+* its mean crossing.
+Vsrc  src  0 pulse(0 {vdd} {period/4} 0.2n 0.2n {period/2-0.2n} {period})
+Rsrc  src  drv1 1k
+XMND1 drv2 drv1 0   0   sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPD1 drv2 drv1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMND2 sq   drv2 0   0   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPD2 sq   drv2 vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Csq   sq   0 20f
+
+XDELAY sq quad trip offset vdd 0 dbl_delay
+Voff   offset bias_dl pwl(0 0 @AT@ 0 @AT_END@ {sign*@OFFSET@})
+XLINE  0 ref quad qd 0 0 0 0 vdd 0 dbl_line
+Cqd    qd 0 5f
+XSERVO qd sq trip bias_dl vserv 0 dbl_servo
+
+.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0} v(bias_dl)={trip0} v(xservo.hold)={trip0}
++ v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
++ v(xservo.active)={vdd-0.15}
+
+.control
+op
+let trip_level = v(trip)
+alterparam trip0 = $&trip_level
+reset
+save v(qd) i(vserv)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata qd_plus.txt v(qd)
+let iserv = -i(vserv)
+meas tran iavg avg iserv from=@AT@ to=@STOP@
+echo "servo_current = $&iavg"
+
+alterparam sign = -1
+reset
+save v(qd)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata qd_minus.txt v(qd)
+.endc
+.end
+}]
+}
+
+if {[catch {::bench::run_stepped $corner servo [list servo_deck $corner $sigma $step_at $stop]} output]} {
+    puts stderr "servo.tcl: $output"
+    exit 1
+}
+if {[catch {::bench::echoed $output {servo_current}} values]} {
+    puts stderr "servo.tcl: $values"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Residual and settling of each run
+# ------------------------------------------------------------------------------
+# The residual is the mean level of qd over the last whole cycles, as the servo
+# itself senses it, so a qd stuck at a rail reads 0 or 100 %. Settling ends
+# with the last cycle, rising edge to rising edge, outside the band.
+set settle 0.0
+foreach name {qd_plus qd_minus} {
+    set wave [::measure::read_wave [file join [dict get $corner dir] $name.txt]]
+    set t [dict get $wave t]
+    set v [dict get $wave v]
+    set to [expr {$stop - 1e-12}]
+    set from [expr {$to - $cycles*$period}]
+    if {[lindex $t 0] > $from || [lindex $t end] < $to} {
+        puts stderr "servo.tcl: $name.txt does not cover the last $cycles cycles"
+        exit 1
+    }
+    set count [expr {$cycles*256}]
+    set samples [::measure::resample $t $v $from [expr {$cycles*$period/$count}] $count]
+    ::bench::report qd_duty_pct [expr {100.0*[::measure::mean $samples]/$vdd}]
+
+    set edges [::measure::edges $t $v [expr {$vdd/2}]]
+    set rises [dict get $edges rise]
+    set falls [dict get $edges fall]
+    set last_bad $step_at
+    set index 0
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        if {$rise < $step_at} continue
+        while {$index < [llength $falls] && [lindex $falls $index] <= $rise} { incr index }
+        set fall [lindex $falls $index]
+        set duty [expr {$fall eq "" || $fall >= $next ? 100.0 : 100.0*($fall - $rise)/($next - $rise)}]
+        if {abs($duty - 50.0) > $band_pct} {
+            set last_bad $next
+        }
+    }
+    # A qd that stops toggling is unsettled to the window's end.
+    if {[llength $rises] < 2 || [lindex $rises end] < $stop - 2*$period} {
+        set last_bad $stop
+    }
+    set settle [expr {max($settle, $last_bad - $step_at)}]
+}
+
+::bench::report settle_us [expr {$settle*1e6}]
+::bench::report power_uw  [expr {[dict get $values servo_current]*$vdd*1e6}]
