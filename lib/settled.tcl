@@ -6,7 +6,7 @@ package require bench
 package require measure
 
 namespace eval ::settled {
-    variable lead_cycles 8
+    variable lead_cycles 24
 }
 
 # ------------------------------------------------------------------------------
@@ -20,13 +20,14 @@ namespace eval ::settled {
 # filter's mean is half the mean of the clock that feeds its divider.
 #
 # The servo's correction is the one level that depends on the sample, so it
-# is found in the passes themselves. The duty of qd is measured with the
-# correction at zero, and the correction that puts it at 50 % follows from
-# the swing of the triangle at the amplifier's gate, since moving the bias by
-# the whole swing moves the duty by 100 %. The third pass takes the shapes
-# at that correction, and the main run starts from them. The sense filters
-# start at their levels for a qd of exactly 50 %, so that the servo holds its
-# correction through the passes.
+# is found in the passes themselves. The duty of qd, as the servo's two
+# drivers see it, is measured after two
+# passes, and the correction that puts it at 50 % follows from the swing of
+# the triangle at the amplifier's gate, since moving the bias by the whole
+# swing moves the duty by 100 %. A fourth pass repeats the step, and the
+# main run starts from it. The servo's capacitor is reset to its level and
+# correction at every pass, so the servo cannot wind it up in between. What
+# the servo's own offset leaves settles within the lead before the window.
 #
 # Each entry is {node kind argument}:
 #   fixed    the argument, a level in volts
@@ -34,6 +35,9 @@ namespace eval ::settled {
 #   servo    the operating point of the argument node plus the correction
 #   held     the same, with no shape, for the servo's integrating capacitor
 #   supply   the argument times the supply
+#   settle   no level, the node's own value at the phase, which it reaches
+#            within the passes; the first pass starts it at the argument
+#            times the supply
 #   source   the mean over the pass of the argument node, times its scale
 #   shape    no level, the node's own value at the phase; the first pass
 #            starts it at the supply plus the argument, or at its operating
@@ -46,14 +50,14 @@ namespace eval ::settled {
         {xtop.xdelay.gate    servo  xtop.trip_dl}
         {xtop.bias_dl        servo  xtop.trip_dl}
         {xtop.xservo.hold    held   xtop.trip_dl}
-        {xtop.xservo.divp    supply 0.25}
-        {xtop.xservo.rfp1    supply 0.25}
-        {xtop.xservo.rfp2    supply 0.25}
-        {xtop.xservo.sensp   supply 0.25}
-        {xtop.xservo.divn    supply 0.25}
-        {xtop.xservo.rfn1    supply 0.25}
-        {xtop.xservo.rfn2    supply 0.25}
-        {xtop.xservo.sensn   supply 0.25}
+        {xtop.xservo.divp    source {xtop.xservo.int 0.5}}
+        {xtop.xservo.rfp1    source {xtop.xservo.int 0.5}}
+        {xtop.xservo.rfp2    source {xtop.xservo.int 0.5}}
+        {xtop.xservo.sensp   source {xtop.xservo.int 0.5}}
+        {xtop.xservo.divn    source {xtop.xservo.inb 0.5}}
+        {xtop.xservo.rfn1    source {xtop.xservo.inb 0.5}}
+        {xtop.xservo.rfn2    source {xtop.xservo.inb 0.5}}
+        {xtop.xservo.sensn   source {xtop.xservo.inb 0.5}}
         {xtop.xservo.active  shape  -0.15}
         {xtop.amp_out        shape  {}}
         {xtop.xdelay.amp     shape  {}}
@@ -123,6 +127,10 @@ proc ::settled::control {stop save {step 0.3n}} {
                 lappend measures "meas tran area$index integ v($node) from=$from to=$to"
                 lappend values "let value$index = $argument*\$supply + now$index - area$index/$period"
             }
+            settle {
+                lappend first "let first$index = $argument*v(vdd)" "alterparam start$index = \$&first$index"
+                lappend values "let value$index = now$index"
+            }
             source {
                 lassign $argument source scale
                 lappend saves "v($source)"
@@ -146,9 +154,10 @@ proc ::settled::control {stop save {step 0.3n}} {
         incr index
     }
     set count $index
-    lappend saves "v(xtop.qd)"
-    lappend measures "meas tran qd_area integ v(xtop.qd) from=$from to=$to" \
-        "let duty_error = qd_area/($period*\$supply) - 0.5" \
+    lappend saves "v(xtop.xservo.int)" "v(xtop.xservo.inb)"
+    lappend measures "meas tran true_area integ v(xtop.xservo.int) from=$from to=$to" \
+        "meas tran complement_area integ v(xtop.xservo.inb) from=$from to=$to" \
+        "let duty_error = (true_area - complement_area)/(2*$period*\$supply)" \
         "meas tran gate_high max v(xtop.xdelay.gate) from=$from to=$to" \
         "meas tran gate_low  min v(xtop.xdelay.gate) from=$from to=$to"
 
@@ -161,15 +170,19 @@ proc ::settled::control {stop save {step 0.3n}} {
 
     set pass [expr {3*$period}]
     set run "tran 0.1n $pass 0 $step"
-    set passes [list $run {*}$measures {*}$restart]
-    lappend passes $run {*}$measures \
-        "let guess = -duty_error*(gate_high - gate_low)" \
+    # Two passes settle the shapes, and two more each take a Newton step on
+    # the correction from the duty of qd.
+    set newton [list \
+        "let guess = \$correction - duty_error*(gate_high - gate_low)" \
         "if guess > $correction_limit" "  let guess = $correction_limit" "end" \
         "if guess < -$correction_limit" "  let guess = -$correction_limit" "end" \
-        "set correction = \"\$&guess\"" \
-        "echo \"start_correction = \$correction\"" \
+        "set correction = \"\$&guess\""]
+    set passes [list $run {*}$measures {*}$restart]
+    lappend passes $run {*}$measures {*}$restart
+    lappend passes $run {*}$measures {*}$newton {*}$restart
+    lappend passes $run {*}$measures {*}$newton \
+        "set start_error = \"\$&duty_error\"" \
         {*}$restart
-    lappend passes $run {*}$measures "echo \"start_duty_error = \$&duty_error\"" {*}$restart
 
     return [string map [list @PARAMS@ [join $params] @ICS@ [join $ics] @OPS@ [join $ops \n] \
         @FIRST@ [join $first \n] @SAVES@ [join [lsort -unique $saves]] @PASSES@ [join $passes \n] \
@@ -212,6 +225,8 @@ wrdata clk_out.txt v(clk_out)
 let idd = -i(vdd)
 meas tran iavg avg idd from=@START@ to=@TO@
 echo "supply_current = $&iavg"
+echo "start_correction = $correction"
+echo "start_duty_error = $start_error"
 .endc
 }]
 
@@ -220,7 +235,7 @@ echo "supply_current = $&iavg"
         append body \n [::settled::control $stop "v(clk_out) i(vdd)" $step] $measure
         return [::bench::top_deck $corner "doubler at one code" $amplitude $body]
     }} $corner $code $amplitude $stop $measure]]
-    set values [::bench::echoed $output {supply_current start_0 start_correction start_duty_error}]
+    set values [::bench::echoed $output {supply_current start_correction start_duty_error}]
 
     set wave [::measure::read_wave [file join [dict get $corner dir] clk_out.txt]]
     set vdd [dict get $corner vdd]

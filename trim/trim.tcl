@@ -8,7 +8,7 @@ set root   $::bench::root
 set script [file normalize [info script]]
 
 # Whole-circuit runs at once, each with one ngspice thread
-set jobs 4
+set jobs 5
 
 # ------------------------------------------------------------------------------
 # One code, run as a worker in its own folder
@@ -151,19 +151,41 @@ for {set round 0} {$round < 8} {incr round} {
 # ------------------------------------------------------------------------------
 # Delay-line code
 # ------------------------------------------------------------------------------
-# Every code is run, so the record holds the whole duty curve, and the code
-# nearest 50 % is kept.
+# Duty falls with the code. Codes 3, 7 and 11 bracket the crossing of 50 %,
+# every code inside the bracket is then run, and the code nearest 50 % is
+# kept.
+proc dly_code {code} {
+    return [lindex $code 2]
+}
+
+set coarse {}
+foreach dly {3 7 11} {
+    lappend coarse [list $thr_hi $thr_lo $dly]
+}
+evaluate $coarse
+set low 0
+set high 15
+foreach code $coarse {
+    set duty [figure $code duty]
+    if {$duty eq ""} continue
+    if {$duty > 50.0} {
+        set low [expr {max($low, [dly_code $code])}]
+    } else {
+        set high [expr {min($high, [dly_code $code])}]
+    }
+}
 set codes {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend codes [list $thr_hi $thr_lo $code]
+for {set dly $low} {$dly <= $high} {incr dly} {
+    lappend codes [list $thr_hi $thr_lo $dly]
 }
 evaluate $codes
 set dly ""
-foreach code $codes {
+foreach code [dict keys $measured] {
+    if {[lrange $code 0 1] ne [list $thr_hi $thr_lo]} continue
     set duty [figure $code duty]
     if {$duty eq ""} continue
     if {$dly eq "" || abs($duty - 50.0) < abs([figure [list $thr_hi $thr_lo $dly] duty] - 50.0)} {
-        set dly [lindex $code 2]
+        set dly [dly_code $code]
     }
 }
 if {$dly eq ""} {
@@ -240,13 +262,14 @@ if {[file exists $curve_path]} {
     }
     close $handle
 }
-foreach code $codes {
+foreach code [lsort -command {apply {{a b} {expr {[lindex $a 2] - [lindex $b 2]}}}} [dict keys $measured]] {
+    if {[lrange $code 0 1] ne [list $thr_hi $thr_lo]} continue
     set value [figure $code duty]
     if {$value eq ""} { set value unusable } else { set value [format %.3f $value] }
     lappend curve [dict create process [lindex $key 0] res [lindex $key 1] cap [lindex $key 2] \
         thr_hi $thr_hi thr_lo $thr_lo dly [lindex $code 2] duty_pct $value]
 }
-write_rows $curve_path "mean output duty against dly, 16-cycle window" $curve_columns $curve
+write_rows $curve_path "mean output duty against dly at the chosen squarer code, 16-cycle window" $curve_columns $curve
 
 ::bench::report thr_hi                 $thr_hi %d
 ::bench::report thr_lo                 $thr_lo %d
