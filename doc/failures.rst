@@ -31,6 +31,45 @@ the drift that remains at other corners is the passive advance times the
 change of the active delays, as planned, plus the mismatch between how the
 comparator and the line scale. That last term is open for the corners.
 
+1.3 Comparator delay against the passive advance
+------------------------------------------------
+With one amplifier unit the comparator delay beyond the passive advance,
+t_cmp - P, was 2.1 ns at tt, and it grew to 5.2 ns at slow_cold. Most of
+t_cmp is the amplifier's output lag, its gain times the trip stage's Miller
+capacitance over its transconductance. Two units in parallel gave 2.07 ns of
+t_cmp, three gave 1.81 ns, and doubling the Schmitt trigger's width slowed
+the trip stage instead. Three units with the integrator cut from 220 to
+190 ns (which raises P from 0.63 to 0.81 ns) give t_cmp - P = 0.92 ns on the
+schematic at tt, at 62 uW for the element. The extracted element reads
+1.28 ns, because the amp and sharp nodes carry 6.8 and 4.1 fF of wiring
+against the 2 and 1 fF estimated, so the 1 ns target is missed after
+extraction.
+
+1.4 Drift of the comparator against the delay line
+--------------------------------------------------
+The line's pre-load cancels t_cmp - P at the trim condition, so with the
+code held the uniform duty drifts by the change of t_cmp - P less the
+change of the pre-load's delay. The attempts and their drift at slow_cold,
+slow_hot and fast_cold (schematic, from the block benches, code held from
+each process's trim condition) are listed below.
+
+* Resistor-biased line, first comparator: +3.2, +1.5 and -0.9 points.
+* Resistor-biased line, faster comparator: +2.2, +1.1 and -0.7 points
+  (predicted from the block benches).
+* Starving current mirrored from a replica of the amplifier alone: about
+  -6 points at slow_cold. The replica's trip current falls to a third from
+  ss at 27 C, 1.2 V to slow_cold, so the unit delay grew 2.8 times where
+  1.68 was needed, and the unit spread 3.4 times from ff to ss.
+* Replica and rppd currents summed (45 % replica at tt): +1.0, +1.2 and
+  -0.6 points (``make drift``). The unit spreads 2.6 times from ff to ss,
+  so the step at the ss trim condition is 3.7 points.
+
+The pre-load cancels t_cmp - P rather than t_cmp, so with P fixed the line
+must slow 1.68 times at slow_cold but only 1.29 times at slow_hot, which no
+mix of the two currents gives. The drift term (0.5 points in the budget)
+stays unmet. The fallback in the plan, a slow loop on the mean of
+``clk_out`` that trims the line's current within one step, is not built.
+
 2. Passive parasitics
 =====================
 
@@ -115,6 +154,36 @@ degrees, but the bench kept 0.76, and it read the duty of sq 0.33 points low
 chose its thresholds from those figures. The bench was corrected and the trim
 run again.
 
+3.8 Bench start errors
+----------------------
+The slow alternation of section 3.3 came from the start, not the design.
+``clk_in`` started at the sine's mean instead of the coupling current's drop
+below it, the inner nodes of the 600 kOhm string started on the operating
+point's straight line, and the mean of sq came from ``meas avg``, which
+reads about 1 mV high with ``from=``. Every slow node now starts at its
+level plus its shape in a pass, means are integrals over whole periods, and
+the inner string nodes are labelled in the layout so that the extracted
+netlist keeps their names.
+
+3.9 Servo correction at the start
+---------------------------------
+With the servo in the loop, a start at zero correction left the window
+drifting by 0.26 points. A secant step with a 3 mV probe pass moved the
+shapes of the following pass by about 0.8 points, so it read a wrong slope.
+The correction is now found by two Newton steps whose slope is the swing of
+the triangle at the gate. Sense filters started at a quarter of the supply
+sat 2.6 mV from their periodic means and kicked the servo, and with the
+extracted core the servo still settles towards its own offset for about
+1.5 us, so the window opens 24 input periods (1.5 us) after the start. A
+whole-circuit run now takes about 190 s of CPU, twice the 90 s budget.
+
+3.10 Delay line bench slots
+---------------------------
+The delay line bench steps the code once per 1.5-period slot, which bounds
+each delay at 30 ns, and codes 12 to 15 exceeded it at slow_cold. The slots
+are two periods long, and a 0.2 ns maximum step reads within 5 ps of a
+0.1 ns one in 22 s of CPU.
+
 4. Delay line
 =============
 
@@ -137,3 +206,64 @@ was raised to 5.3 against 4 for the pull-down.
 ------------------------------------
 Without decoupling, the starved devices' gates kicked both bias lines and
 every delay was about 2 % short. Each bias line has 150 fF of cmim.
+
+4.4 Replica share of the starving current
+-----------------------------------------
+A 0.15 um pmos copy of the 0.72 um replica pmos gave a share that varied
+2.3 times over the corners (narrow-width effect). The replica current is now
+copied at its own width and scaled at L = 0.5 um by repeated units.
+
+4.5 Skew set by the pull-up current
+-----------------------------------
+An 8 uA pull-up with the pull-down unchanged gave 0.28 to 0.45 ns between
+rising and falling delays. The pull-up is 12.3 uA against 10 uA for the
+pull-down, which gives 0.08 ns on the schematic at tt.
+
+4.6 Bench edges after a code change
+-----------------------------------
+The falling edge just after a bottom-plate switch released was up to 0.66 ns
+late, because the released plate is driven below vss. The first edge of each
+slot is not measured. The old trigger and target pairing also caught the
+previous period's output edge once a delay grew long, so each output edge is
+now taken after its own input edge.
+
+5. Duty servo
+=============
+
+5.1 Long mirrors in the signal path
+-----------------------------------
+The first transconductor used W = 1 um, L = 200 um mirrors at 30 nA, whose
+1.5 pF of gate put poles near 16 kHz inside the loop. The folded single-sided
+transconductor carries bias alone in its mirrors.
+
+5.2 Bias ratio set by different lengths
+---------------------------------------
+Mirroring from an L = 1 um diode into L = 10 um legs carried 3.7 times the
+intended current, and the fold sink's drain voltage left 46 nA of offset
+current. Same-length units and a cascode at equal current density cut it to
+0.27 nA.
+
+5.3 Injection through the complement inverter
+---------------------------------------------
+A series tone at the servo's input reaches only the true side, because the
+complement inverter restores logic levels. The loop bench measures
+T = L/2 / (1 + L/2) and converts it with L = 2T / (1 - T).
+
+5.4 Edge shapes in the sense
+----------------------------
+With the true divider driven by ``qd`` itself and the complement by a local
+inverter, the two drivers' different edges held ``qd`` near 49.1 % once the
+line was extracted, 1.8 points of output alternation. Two equal inverters in
+a chain now drive the two dividers.
+
+5.5 Start-up
+------------
+With the servo in the loop the doubler does not start within 5 us at tt. The
+supply ramp couples ``vbp`` to vdd, and its 40 nA leg takes over 5 us to pull
+several pF of pmos gate down, so the transconductor runs on leakage and the
+correction runs to the clamp while ``qd`` is stuck. Two fixes were tried. A
+weak always-on pull-up on the cascode gate broke the zero-current state but
+shifted the servo's balance to a residual of 0.9 points (49.1 %). A power-on
+pulse that pulled ``vbp`` down overshot it to 0.13 V, and the servo then
+slewed between bursts of toggling. Both were removed. The start-up row stays
+open with 5.5 us (the end of the run) at tt.
