@@ -174,8 +174,10 @@ The correction is now found by two Newton steps whose slope is the swing of
 the triangle at the gate. Sense filters started at a quarter of the supply
 sat 2.6 mV from their periodic means and kicked the servo, and with the
 extracted core the servo still settles towards its own offset for about
-1.5 us, so the window opens 24 input periods (1.5 us) after the start. A
-whole-circuit run now takes about 190 s of CPU, twice the 90 s budget.
+1.5 us at tt and 2 us at slow_cold, where 24 periods of lead left a drift of
+0.21 points. The window opens 32 input periods (2 us) after the start, and a
+whole-circuit run takes about 200 to 280 s of CPU, two to three times the
+90 s budget.
 
 3.10 Delay line bench slots
 ---------------------------

@@ -6,7 +6,7 @@ package require bench
 package require measure
 
 namespace eval ::settled {
-    variable lead_cycles 24
+    variable lead_cycles 32
 }
 
 # ------------------------------------------------------------------------------
@@ -27,7 +27,8 @@ namespace eval ::settled {
 # swing moves the duty by 100 %. A fourth pass repeats the step, and the
 # main run starts from it. The servo's capacitor is reset to its level and
 # correction at every pass, so the servo cannot wind it up in between. What
-# the servo's own offset leaves settles within the lead before the window.
+# the servo's own offset leaves settles within the lead before the window,
+# which is 2 us because the servo settles that slowly at slow_cold.
 #
 # Each entry is {node kind argument}:
 #   fixed    the argument, a level in volts
