@@ -5,22 +5,20 @@
 .subckt dbl_servo in clock trip out vdd vss
 
 * ------------------------------------------------------------------------------
-* True and complement drivers
+* Complement of qd
 * ------------------------------------------------------------------------------
-* Two equal inverters in a chain drive the two dividers, so each side sees the
-* same edges and the same pull-up drop under the divider current. Driving the
-* true side from qd itself let the line's output edges, which differ from a
-* local inverter's, hold qd near 49 % once the line was extracted.
-XMNI1 inb  in   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; as the line's XMNBQ2
-XMPI1 inb  in   vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u   ; as the line's XMPBQ2
-XMNI2 int  inb  vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; same as XMNI1
-XMPI2 int  inb  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u   ; same as XMPI1
+* A copy of the fixed channel's output inverter, which drives the true side, so
+* both pull-ups drop alike under the divider current. The loop bench's tones
+* reach the true divider through qd itself, which a second local inverter in
+* front of it would block.
+XMNI  inb  in   vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; as the line's XMNBQ2
+XMPI  inb  in   vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u   ; as the line's XMPBQ2
 
 * ------------------------------------------------------------------------------
 * Dividers, alpha = 0.5, and two-pole sense filters
 * ------------------------------------------------------------------------------
 * Both sides are built alike and placed interleaved, so their ratio matches.
-XRTP1 int  rtp1  vss rppd w=0.5u l=147u b=0   ; 75 kOhm unit, six make 450 kOhm
+XRTP1 in   rtp1  vss rppd w=0.5u l=147u b=0   ; 75 kOhm unit, six make 450 kOhm
 XRTP2 rtp1 rtp2  vss rppd w=0.5u l=147u b=0   ; same unit
 XRTP3 rtp2 rtp3  vss rppd w=0.5u l=147u b=0   ; same unit
 XRTP4 rtp3 rtp4  vss rppd w=0.5u l=147u b=0   ; same unit

@@ -96,21 +96,108 @@ following table.
        2.4 to 3.2 mV/ns of triangle slope, 1 mV moves alternate crossings
        oppositely by 0.3 to 0.4 ns, which no code removes.
      - High
-     - Open. The case holds: 30 fixed-seed samples at tt gave worst-cycle
-       errors from -18.6 to +24.9 points, 38 points at 3 sigma. The planned
-       fix is a slow loop that holds the mean of ``quad`` at VDD/2, since a
-       correct ``quad`` is always at 50 %. It is listed in
-       ``signoff/pending``.
+     - The case held on the first circuit: 30 fixed-seed samples at tt gave
+       worst-cycle errors from -18.6 to +24.9 points, 38 points at 3 sigma.
+       The duty servo (``dbl_servo``) now holds the mean of ``qd`` at half
+       its swing (finding 10 below).
      - ``untrimmed_duty_3sigma`` row (mismatch, fixed seeds)
    * - The untrimmed bench could measure before a sample's bias settled,
        because it started from the nominal circuit's levels and compared
        overlapping windows.
      - High
      - Every whole-circuit run starts from its own sample's levels (the
-       replica biases from its operating point, the integrator's mean and
-       the coupling nodes' shapes from two short passes) and runs 4 us,
-       about 6.7 τ_hp, before the window. The untrimmed bench measures 16
-       cycles, and the settling check compares the first and last eight
-       input periods, odd and even output cycles apart.
+       replica biases from its operating point, the integrator's mean,
+       the servo's correction and every slow node's shape from four short
+       passes) and runs 2 us before the window. The untrimmed bench
+       measures 16 cycles, and the settling check compares the first and
+       last eight input periods, odd and even output cycles apart.
      - ``untrimmed`` bench, measurement test on a wave whose odd cycles
        alone drift
+
+3. Findings on the servo and on the first circuit
+=================================================
+
+The plan was changed to add the duty servo and reviewed again, and the first
+circuit's block benches added findings 17 to 20. The findings, numbered as in
+the plan's review, and the test or run that covers each are listed in the
+following table. Figures are from schematic runs unless the extracted core
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10. Millivolts between the delay element's amplifier and its replica
+       move alternate crossings oppositely, an alternation no code removes.
+     - High
+     - ``dbl_servo`` compares ``qd`` with its complement through equal
+       dividers and filters and moves the amplifier's bias. Four fixed-seed
+       samples at tt, extracted core, gave 3.8 points at 3 sigma against 38
+       on the first circuit.
+     - ``untrimmed_duty_3sigma`` row, ``alternation_pts`` of the
+       ``untrimmed`` bench, ``servo`` bench
+   * - 12. A reference that follows VDD at once against a filtered sense
+       breaks start-up.
+     - High
+     - The servo compares two equally filtered sides, refers its capacitor
+       to the replica's ``trip`` and clamps the correction near 47 mV. The
+       start-up row is still missed at tt (5.49 us), because the servo's
+       bias takes over 5 us to start (failure note 5.5).
+     - ``startup`` row (pending)
+   * - 13. A loop probe at ``bias_dl`` reads the phase margin high.
+     - Medium
+     - Tones are injected in series at the servo's input, and the bench
+       corrects for the complement inverter that a tone cannot pass.
+     - ``amplifier_stability`` row (``amplifier_loop`` bench)
+   * - 14. The servo's offset is divided by the divider ratio.
+     - Medium
+     - Complement comparison at ratio 0.5. The input pair alone gives about
+       0.25 points at 3 sigma, but the bias-current ratios raise the whole
+       to about 0.68 points, against 0.3.
+     - ``servo_residual`` row (the offset steps), ``alternation_pts``
+   * - 15. With no input the servo clocks the core.
+     - Medium
+     - An activity detector on ``sq`` ties the correction to ``trip`` when
+       no edges arrive. The correction is reset rather than held.
+     - ``no_input`` row: 0 edges in 10 us at tt
+   * - 16. The run-time budget breaks with the servo.
+     - Medium
+     - One multi-tone loop run per corner, the servo's correction from the
+       start passes. A whole-circuit run still takes 200 to 280 s of CPU
+       against 90 s, because the servo needs a 2 us lead.
+     - CI run time in the README
+   * - 17. The comparator's delay drifts twice as fast as the line that
+       cancels it.
+     - High
+     - Three amplifier units and a 190 ns integrator cut t_cmp - P to
+       0.92 ns (1.28 ns extracted). The line's current sums a replica of
+       the amplifier unit and an rppd reference. The drift with the code
+       held is +1.0 points at slow_cold, +1.2 at slow_hot and -0.6 at
+       fast_cold against 0.5 (failure note 1.4).
+     - ``make drift``, ``duty`` row at the slow corners (pending)
+   * - 18. The bench's own start caused the 2 us alternation.
+     - Medium
+     - ``clk_in``, the inner string nodes and the mean of ``sq`` start at
+       their periodic values (failure note 3.8).
+     - The settling check on every window
+   * - 19. The reference path's alternation is outside the servo's reach.
+     - Medium
+     - The squarer's code is searched on the whole circuit's odd against
+       even output periods. The line's input stages were not enlarged,
+       because four times the area raised the skew to 0.4 ns; the trimmed
+       channel's rising against falling delay has 0.22 ns sigma.
+     - ``make trim`` (period alternation in the record),
+       ``alternation_pts`` of the ``untrimmed`` bench
+   * - 20. Quantization alone takes up to 1.35 points.
+     - Medium
+     - The span at ff is held by the line's own row (6.33 ns extracted).
+       The extracted steps at the trim conditions are uneven, up to 3.3
+       points at tt and 5.3 at ss between codes 7 and 8, so the
+       quantization term is not met.
+     - ``span`` row of ``dbl_line``, ``trim/duty_by_code.csv``, ``duty``
+       row (pending)
+

@@ -251,21 +251,27 @@ A series tone at the servo's input reaches only the true side, because the
 complement inverter restores logic levels. The loop bench measures
 T = L/2 / (1 + L/2) and converts it with L = 2T / (1 - T).
 
-5.4 Edge shapes in the sense
-----------------------------
-With the true divider driven by ``qd`` itself and the complement by a local
-inverter, the two drivers' different edges held ``qd`` near 49.1 % once the
-line was extracted, 1.8 points of output alternation. Two equal inverters in
-a chain now drive the two dividers.
+5.4 Servo balance moved by a start-up fix
+-----------------------------------------
+With the extracted core the whole doubler settled to alternate cycles of
+53.4 and 51.6 %, ``qd`` held at 49.1 %. Driving both dividers from two equal
+local inverters did not change it. The cause was a weak always-on pull-up
+on the transconductor's cascode gate, added against the start-up fault of
+note 5.5, which shifted its balance by about 0.9 points. Without it the
+servo bench reads 49.74 and 49.88 % at tt and the whole doubler alternates
+by 0.26 points. The dividers are driven by ``qd`` and one local inverter
+again, because the loop bench's tones reach the true divider only through
+``qd``.
 
 5.5 Start-up
 ------------
-With the servo in the loop the doubler does not start within 5 us at tt. The
+With the servo in the loop the doubler does not start within 5 us at any
+corner (5.48 to 5.5 us, the end of the run). The
 supply ramp couples ``vbp`` to vdd, and its 40 nA leg takes over 5 us to pull
 several pF of pmos gate down, so the transconductor runs on leakage and the
 correction runs to the clamp while ``qd`` is stuck. Two fixes were tried. A
 weak always-on pull-up on the cascode gate broke the zero-current state but
 shifted the servo's balance to a residual of 0.9 points (49.1 %). A power-on
 pulse that pulled ``vbp`` down overshot it to 0.13 V, and the servo then
-slewed between bursts of toggling. Both were removed. The start-up row stays
-open with 5.5 us (the end of the run) at tt.
+slewed between bursts of toggling. Both were removed, and the start-up row
+stays open.

@@ -20,11 +20,11 @@ namespace eval ::settled {
 # filter's mean is half the mean of the clock that feeds its divider.
 #
 # The servo's correction is the one level that depends on the sample, so it
-# is found in the passes themselves. The duty of qd, as the servo's two
-# drivers see it, is measured after two
-# passes, and the correction that puts it at 50 % follows from the swing of
-# the triangle at the amplifier's gate, since moving the bias by the whole
-# swing moves the duty by 100 %. A fourth pass repeats the step, and the
+# is found in the passes themselves. The duty of qd, as the servo sees it
+# against its complement, is measured after two passes, and the correction
+# that puts it at 50 % follows from the swing of the triangle at the
+# amplifier's gate, since moving the bias by the whole swing moves the duty
+# by 100 %. A fourth pass repeats the step, and the
 # main run starts from it. The servo's capacitor is reset to its level and
 # correction at every pass, so the servo cannot wind it up in between. What
 # the servo's own offset leaves settles within the lead before the window,
@@ -51,10 +51,10 @@ namespace eval ::settled {
         {xtop.xdelay.gate    servo  xtop.trip_dl}
         {xtop.bias_dl        servo  xtop.trip_dl}
         {xtop.xservo.hold    held   xtop.trip_dl}
-        {xtop.xservo.divp    source {xtop.xservo.int 0.5}}
-        {xtop.xservo.rfp1    source {xtop.xservo.int 0.5}}
-        {xtop.xservo.rfp2    source {xtop.xservo.int 0.5}}
-        {xtop.xservo.sensp   source {xtop.xservo.int 0.5}}
+        {xtop.xservo.divp    source {xtop.qd 0.5}}
+        {xtop.xservo.rfp1    source {xtop.qd 0.5}}
+        {xtop.xservo.rfp2    source {xtop.qd 0.5}}
+        {xtop.xservo.sensp   source {xtop.qd 0.5}}
         {xtop.xservo.divn    source {xtop.xservo.inb 0.5}}
         {xtop.xservo.rfn1    source {xtop.xservo.inb 0.5}}
         {xtop.xservo.rfn2    source {xtop.xservo.inb 0.5}}
@@ -74,11 +74,15 @@ namespace eval ::settled {
 
     # Clamp on the start's correction
     variable correction_limit 0.08
+
+    # Set for a second try without the amplifier outputs' starts
+    variable free_outputs 0
 }
 
 proc ::settled::control {stop save {step 0.3n}} {
     variable starts
     variable correction_limit
+    variable free_outputs
     set period $::bench::period
     set from   [expr {2*$period}]
     set to     [expr {3*$period}]
@@ -93,6 +97,7 @@ proc ::settled::control {stop save {step 0.3n}} {
     set index 0
     foreach entry $starts {
         lassign $entry node kind argument
+        if {$free_outputs && $kind eq "shape" && $argument eq ""} continue
         lappend params start$index=0.6
         lappend ics "v($node)={start$index}"
         lappend saves "v($node)"
@@ -155,8 +160,8 @@ proc ::settled::control {stop save {step 0.3n}} {
         incr index
     }
     set count $index
-    lappend saves "v(xtop.xservo.int)" "v(xtop.xservo.inb)"
-    lappend measures "meas tran true_area integ v(xtop.xservo.int) from=$from to=$to" \
+    lappend saves "v(xtop.qd)" "v(xtop.xservo.inb)"
+    lappend measures "meas tran true_area integ v(xtop.qd) from=$from to=$to" \
         "meas tran complement_area integ v(xtop.xservo.inb) from=$from to=$to" \
         "let duty_error = (true_area - complement_area)/(2*$period*\$supply)" \
         "meas tran gate_high max v(xtop.xdelay.gate) from=$from to=$to" \
@@ -231,11 +236,28 @@ echo "start_duty_error = $start_error"
 .endc
 }]
 
-    set output [::bench::run_stepped $corner $name [list apply {{corner code amplitude stop measure step} {
+    # Some mismatch samples stop at the operating point with a too-small time
+    # step at the squarer's amplifier output, whose start conflicts with its
+    # input's. Those are run again with the amplifier outputs left free.
+    set make_deck [list apply {{corner code amplitude stop measure step} {
         set body [::bench::code_sources $code]
         append body \n [::settled::control $stop "v(clk_out) i(vdd)" $step] $measure
         return [::bench::top_deck $corner "doubler at one code" $amplitude $body]
-    }} $corner $code $amplitude $stop $measure]]
+    }} $corner $code $amplitude $stop $measure]
+    variable free_outputs
+    set free_outputs 0
+    if {[catch {::bench::run_stepped $corner $name $make_deck} output]} {
+        if {![string match "*Timestep too small*" $output]} {
+            error $output
+        }
+        puts stderr "settled: $name stopped on a too-small time step, trying again with free amplifier outputs"
+        set free_outputs 1
+        set status [catch {::bench::run_stepped $corner $name $make_deck} output]
+        set free_outputs 0
+        if {$status} {
+            error $output
+        }
+    }
     set values [::bench::echoed $output {supply_current start_correction start_duty_error}]
 
     set wave [::measure::read_wave [file join [dict get $corner dir] clk_out.txt]]
