@@ -38,7 +38,7 @@ proc loop_deck {corner base harmonics amplitude stop step} {
     }
     set last [lindex $harmonics end]
     return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
-        @TONES@ [join $tones \n] @LAST@ $last @STOP@ $stop @STEP@ $step] {* duty servo loop gain
+        @DRIVE@ [::bench::square_drive] @START@ [::bench::servo_start] @TONES@ [join $tones \n] @LAST@ $last @STOP@ $stop @STEP@ $step] {* duty servo loop gain
 .include @HEADER@
 .include @NETLIST@
 
@@ -46,13 +46,7 @@ proc loop_deck {corner base harmonics amplitude stop step} {
 
 Vdd   vdd 0 {vdd}
 
-Vsrc  src  0 pulse(0 {vdd} {period/4} 0.2n 0.2n {period/2-0.2n} {period})
-Rsrc  src  drv1 1k
-XMND1 drv2 drv1 0   0   sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPD1 drv2 drv1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMND2 sq   drv2 0   0   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPD2 sq   drv2 vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Csq   sq   0 20f
+@DRIVE@
 
 XDELAY sq quad trip bias_dl vdd 0 dbl_delay
 XLINE  0 ref quad qd 0 0 0 0 vdd 0 dbl_line
@@ -63,15 +57,7 @@ Vlink  qd tone0 0
 @TONES@
 XSERVO tone@LAST@ sq trip bias_dl vdd 0 dbl_servo
 
-.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0} v(bias_dl)={trip0} v(xservo.hold)={trip0}
-+ v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
-+ v(xservo.active)={vdd-0.15}
-
-.control
-op
-let trip_level = v(trip)
-alterparam trip0 = $&trip_level
-reset
+@START@
 save v(qd) v(tone@LAST@)
 tran 0.1n @STOP@ 0 @STEP@
 wrdata return.txt v(qd)
@@ -94,21 +80,7 @@ proc tone_phasors {path lead window cell harmonics} {
     set wave [::measure::read_wave $path]
     set count [expr {round($window/$cell)}]
     set samples [::measure::resample [dict get $wave t] [dict get $wave v] $lead $cell $count]
-    set pi [expr {acos(-1.0)}]
-    set phasors {}
-    foreach harmonic $harmonics {
-        set re 0.0
-        set im 0.0
-        set index 0
-        foreach sample $samples {
-            set angle [expr {-2.0*$pi*(($harmonic*$index) % $count)/$count}]
-            set re [expr {$re + $sample*cos($angle)}]
-            set im [expr {$im + $sample*sin($angle)}]
-            incr index
-        }
-        lappend phasors [list $re $im]
-    }
-    return $phasors
+    return [::measure::dft_phasors $samples $harmonics]
 }
 
 set dir [dict get $corner dir]

@@ -16,19 +16,8 @@ set vdd [dict get $corner vdd]
 # Supply ramp from zero, clk_in held at the sine's mean
 # ------------------------------------------------------------------------------
 proc no_input_deck {corner code ramp stop step} {
-    set body [::bench::code_sources $code]
-    append body [string map [list @STOP@ $stop @STEP@ $step] {
-Vsine sine 0 dc 0.6
-Rsine sine clk_in 1k
-
-.control
-save v(clk_out)
-tran 0.1n @STOP@ 0 @STEP@
-wrdata clk_out.txt v(clk_out)
-.endc
-}]
-    set supply [format "Vdd  vdd  0 pwl(0 0 %g {vdd})" $ramp]
-    return [::bench::top_deck $corner "doubler with no input" 0.8 $body $supply]
+    return [::bench::ramp_deck $corner $code "doubler with no input" \
+        "Vsine sine 0 dc 0.6" $ramp $stop $step]
 }
 
 if {[catch {::bench::run_stepped $corner no_input [list no_input_deck $corner $code $ramp $stop]} message]} {

@@ -27,13 +27,10 @@ set vdd    [dict get $corner vdd]
 # ------------------------------------------------------------------------------
 # Delay element, fixed channel and servo
 # ------------------------------------------------------------------------------
-# Every slow node starts at its settled level for a zero correction: the
-# triangle at the mean of sq, the gate, bias and integrator at the replica's
-# trip point, the sense nodes at a quarter of vdd and the detector near vdd.
 proc servo_deck {corner sigma step_at stop step} {
     return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
         @AT@ $step_at @AT_END@ [expr {$step_at + 1e-9}] @OFFSET@ [expr {4*$sigma}] \
-        @STOP@ $stop @STEP@ $step] {* duty servo against offset steps
+        @STOP@ $stop @STEP@ $step @DRIVE@ [::bench::square_drive] @START@ [::bench::servo_start]] {* duty servo against offset steps
 .include @HEADER@
 .include @NETLIST@
 
@@ -42,15 +39,7 @@ proc servo_deck {corner sigma step_at stop step} {
 Vdd   vdd   0 {vdd}
 Vserv vserv 0 {vdd}
 
-* The first rising edge comes a quarter period in, so the triangle starts at
-* its mean crossing.
-Vsrc  src  0 pulse(0 {vdd} {period/4} 0.2n 0.2n {period/2-0.2n} {period})
-Rsrc  src  drv1 1k
-XMND1 drv2 drv1 0   0   sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPD1 drv2 drv1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMND2 sq   drv2 0   0   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPD2 sq   drv2 vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Csq   sq   0 20f
+@DRIVE@
 
 XDELAY sq quad trip offset vdd 0 dbl_delay
 Voff   offset bias_dl pwl(0 0 @AT@ 0 @AT_END@ {sign*@OFFSET@})
@@ -58,15 +47,7 @@ XLINE  0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 Cqd    qd 0 5f
 XSERVO qd sq trip bias_dl vserv 0 dbl_servo
 
-.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0} v(bias_dl)={trip0} v(xservo.hold)={trip0}
-+ v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
-+ v(xservo.active)={vdd-0.15}
-
-.control
-op
-let trip_level = v(trip)
-alterparam trip0 = $&trip_level
-reset
+@START@
 save v(qd) i(vserv)
 tran 0.1n @STOP@ 0 @STEP@
 wrdata qd_plus.txt v(qd)

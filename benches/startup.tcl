@@ -16,19 +16,8 @@ set vdd    [dict get $corner vdd]
 # Supply ramp from zero, crystal already running
 # ------------------------------------------------------------------------------
 proc startup_deck {corner code ramp stop step} {
-    set body [::bench::code_sources $code]
-    append body [string map [list @STOP@ $stop @STEP@ $step] {
-Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)
-Rsine sine clk_in 1k
-
-.control
-save v(clk_out)
-tran 0.1n @STOP@ 0 @STEP@
-wrdata clk_out.txt v(clk_out)
-.endc
-}]
-    set supply [format "Vdd  vdd  0 pwl(0 0 %g {vdd})" $ramp]
-    return [::bench::top_deck $corner "doubler start-up" 0.8 $body $supply]
+    return [::bench::ramp_deck $corner $code "doubler start-up" \
+        "Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)" $ramp $stop $step]
 }
 ::bench::run_stepped $corner startup [list startup_deck $corner $code $ramp $stop]
 

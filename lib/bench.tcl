@@ -131,6 +131,54 @@ XBUF  buf_out clk_out vbuf 0 sg13g2_buf_4
 }]
 }
 
+# The macro after a supply ramp from zero, with the given sine
+# source line on clk_in's 1 kOhm, saving clk_out alone.
+proc ::bench::ramp_deck {corner code title sine ramp stop step} {
+    set body [code_sources $code]
+    append body [string map [list @SINE@ $sine @STOP@ $stop @STEP@ $step] {
+@SINE@
+Rsine sine clk_in 1k
+
+.control
+save v(clk_out)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata clk_out.txt v(clk_out)
+.endc
+}]
+    set supply [format "Vdd  vdd  0 pwl(0 0 %g {vdd})" $ramp]
+    return [top_deck $corner $title 0.8 $body $supply]
+}
+
+# 16 MHz square on sq through two inverters and 20 fF of route, for the
+# blocks tested without the squarer.
+proc ::bench::square_drive {} {
+    return {* The first rising edge comes a quarter period in, so the triangle starts at
+* its mean crossing.
+Vsrc  src  0 pulse(0 {vdd} {period/4} 0.2n 0.2n {period/2-0.2n} {period})
+Rsrc  src  drv1 1k
+XMND1 drv2 drv1 0   0   sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPD1 drv2 drv1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMND2 sq   drv2 0   0   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPD2 sq   drv2 vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Csq   sq   0 20f}
+}
+
+# Settled levels of the delay element and servo for a zero correction: the
+# triangle at the mean of sq, the gate, bias and integrator at the replica's
+# trip point, the sense nodes at a quarter of vdd and the detector near vdd.
+# The deck names its instances XDELAY and XSERVO and its trip node trip.
+proc ::bench::servo_start {} {
+    return {.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0} v(bias_dl)={trip0} v(xservo.hold)={trip0}
++ v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
++ v(xservo.active)={vdd-0.15}
+
+.control
+op
+let trip_level = v(trip)
+alterparam trip0 = $&trip_level
+reset}
+}
+
 # ------------------------------------------------------------------------------
 # Running ngspice
 # ------------------------------------------------------------------------------

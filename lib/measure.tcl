@@ -227,11 +227,14 @@ proc ::measure::fft {samples} {
     return [list $re $im]
 }
 
-# Magnitudes of the given bins by direct DFT
-proc ::measure::dft_bins {samples bins} {
+# Real and imaginary parts of the given bins by direct DFT
+proc ::measure::dft_phasors {samples bins} {
     set count [llength $samples]
+    if {$count == 0} {
+        fail INPUT "no samples to transform"
+    }
     set pi [expr {acos(-1.0)}]
-    set magnitudes {}
+    set phasors {}
     foreach bin $bins {
         set re 0.0
         set im 0.0
@@ -242,7 +245,16 @@ proc ::measure::dft_bins {samples bins} {
             set im [expr {$im + $sample * sin($angle)}]
             incr index
         }
-        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend phasors [list $re $im]
+    }
+    return $phasors
+}
+
+# Magnitudes of the given bins by direct DFT
+proc ::measure::dft_bins {samples bins} {
+    set magnitudes {}
+    foreach phasor [dft_phasors $samples $bins] {
+        lappend magnitudes [expr {hypot([lindex $phasor 0], [lindex $phasor 1])}]
     }
     return $magnitudes
 }

@@ -288,6 +288,27 @@ test floor {a line of zero magnitude reads as the floor} -body {
     measure::line_dbc 0.0 1.0
 } -result -200.0
 
+# A cosine of amplitude 2 and phase 0.5 rad in bin 3 of 64 samples reads
+# 64 exp(0.5 j) there, and a constant of 0.25 nothing.
+proc test_cosine {} {
+    set samples {}
+    for {set index 0} {$index < 64} {incr index} {
+        lappend samples [expr {0.25 + 2.0 * cos(2.0 * $::pi * 3 * $index / 64.0 + 0.5)}]
+    }
+    return $samples
+}
+
+test phasors {real and imaginary parts of a cosine's bin, sign of the phase} -body {
+    lassign [measure::dft_phasors [test_cosine] {3 5}] three five
+    list [near [lindex $three 0] [expr {64.0 * cos(0.5)}] 1e-9] \
+        [near [lindex $three 1] [expr {64.0 * sin(0.5)}] 1e-9] \
+        [near [expr {hypot([lindex $five 0], [lindex $five 1])}] 0.0 1e-9]
+} -result {ok ok ok}
+
+test phasors-empty {no samples is an error} -body {
+    catch {measure::dft_phasors {} {1}}
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Waves that are not doubled
 # ------------------------------------------------------------------------------
