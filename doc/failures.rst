@@ -275,3 +275,14 @@ shifted the servo's balance to a residual of 0.9 points (49.1 %). A power-on
 pulse that pulled ``vbp`` down overshot it to 0.13 V, and the servo then
 slewed between bursts of toggling. Both were removed, and the start-up row
 stays open.
+
+5.6 Phase margin at the slow corners
+------------------------------------
+The servo loop has 64.3 degrees at tt and 62.9 at fast_cold, but 53.0 at
+slow_hot and 57.9 at slow_cold, where the second sense pole moves down
+towards the 270 to 300 kHz crossover. Cutting that pole's cmim from 0.12 pF
+to 90 fF raised slow_cold from 59.5 to 61.1 degrees on an earlier netlist.
+Cutting it further to 45 fF gave only 54.9 degrees at slow_hot and moved the
+residual at tt to 49.68 %, outside its row, so it was not kept. The
+amplifier_stability row stays open.
+

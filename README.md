@@ -39,7 +39,97 @@ The core's area is 0.0221 mm², over the 0.02 mm² budget, mainly because the 14
 
 ## 2. Results
 
-@@RESULTS@@
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit a8c0947, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+
+The specification's rows are given in the following table.
+
+| Row | Limit | tt | slow_hot | fast_cold | slow_cold | Status |
+|---|---|---|---|---|---|---|
+| doubling_tt | 64 | 64 | — | — | — | met |
+| doubling | 64 | 64 | 64 | 64 | 64 | met |
+| duty | 48 to 52 % | 48.97 to 49.44 | 50.14 to 50.73 | 49.75 to 50.77 | 49.80 to 50.17 | met |
+| spur_f0 | ≤ −28 dBc | −43.9 | −42.4 | −37.8 | −39.6 | met |
+| spur_4f0 | ≤ −23 dBc (stretch −30) | −31.9 | −37.9 | −41.9 | −59.7 | met, stretch met |
+| small_input_doubling | 64 | 64 | 64 | 64 | 64 | met |
+| small_input_duty | 45 to 55 % | 48.98 to 49.40 | 50.12 to 50.69 | 49.73 to 50.78 | 49.71 to 50.25 | met |
+| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −4.32 to +2.23 (mean ± 3σ) | — | — | — | met |
+| power | ≤ 200 uW (stretch 80) | 140.8 | — | — | — | met, stretch missed |
+| trim_range_high | ≥ 60 % | 68.42 | — | — | — | met |
+| trim_range_low | ≤ 40 % | 35.38 | — | — | — | met |
+| squarer_stability | ≥ 60° | 99.7 | 101.7 | 98.9 | 101.0 | met |
+| amplifier_stability | ≥ 60° | 64.2 | 53.0 | 62.9 | 57.9 | missed at slow_hot and slow_cold (pending) |
+| startup | ≤ 5 us | 5.49 | 5.50 | 5.48 | 5.50 | missed (pending) |
+| model_agreement | ≤ 0.5 points | — | — | — | — | no model yet (pending) |
+
+The project's own rows are given in the following table.
+
+| Row | Limit | tt | slow_hot | fast_cold | slow_cold | Status |
+|---|---|---|---|---|---|---|
+| servo_residual | 49.7 to 50.3 % | 49.70 to 49.85 | 49.35 to 50.05 | 49.54 to 49.57 | 49.76 to 50.09 | missed at slow_hot (pending) |
+| servo_residual_tt | 49.7 to 50.3 % | 49.70 to 49.85 | — | — | — | met |
+| servo_settling | ≤ 3.4 us | 3.19 | 3.45 | 3.44 | 2.90 | missed at slow_hot and fast_cold (pending) |
+| servo_power | ≤ 10 uW | 4.28 | — | — | — | met |
+| no_input | 0 edges | 0 | 0 | 0 | 0 | met |
+| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.58 (mean + 3σ) | — | — | — | met |
+
+The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner and the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Two planted faults are caught: the servo's swapped inputs fail `servo_residual_tt`, and a removed substrate tie in the delay element fails the LU.b rule.
+
+The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold, and it keeps the doubler from settling within 5 us after the supply ramp: its bias node carries several pF of pmos gate on a 40 nA leg and starts in over 5 us (`doc/failures.rst`, section 5). The start-up row is therefore open at every corner.
+
+### 2.1 Drift with the code held
+
+The uniform duty drift with the code held is computed by `make drift` from the delay element's excess delay (t_cmp − P) and the line's fixed-minus-trimmed delay, at each process's trim condition and corners, with the matched code kept fractional so that quantization stays out. The figures in the following table come from a `make drift` run on the schematic with wire estimates, before the core was drawn, and the budget is ±0.5 points.
+
+| Process | Condition | Matched code | t_cmp − P (ns) | Unit (ns) | Drift (points) | Step (points) |
+|---|---|---|---|---|---|---|
+| tt | 27 C, 1.2 V (trim) | 7.25 | 0.924 | 0.722 | 0 | 2.31 |
+| tt | 105 C, 1.08 V | 7.25 | 1.263 | 0.776 | +0.86 | 2.48 |
+| tt | −40 C, 1.08 V | 7.25 | 1.486 | 1.099 | +0.26 | 3.52 |
+| tt | −40 C, 1.32 V | 7.25 | 0.615 | 0.626 | −0.59 | 2.00 |
+| ss | 27 C, 1.2 V (trim) | 7.40 | 1.664 | 1.161 | 0 | 3.72 |
+| ss | slow_hot | 7.40 | 2.145 | 1.234 | +1.19 | 3.95 |
+| ss | slow_cold | 7.40 | 2.790 | 1.721 | +1.02 | 5.51 |
+| ff | 27 C, 1.2 V (trim) | 6.65 | 0.301 | 0.442 | 0 | 1.41 |
+| ff | fast_cold | 6.65 | 0.079 | 0.381 | −0.58 | 1.22 |
+
+The drift misses the budget at every corner but tt's cold ones. The pre-load cancels t_cmp − P rather than t_cmp, and with P fixed no mix of the replica's and the resistor's currents makes the line slow 1.68 times at slow_cold and 1.29 times at slow_hot together (`doc/failures.rst`, section 1.4). On the extracted core the steps are also uneven, 3.3 points between codes 7 and 8 at tt and 5.3 at ss (`trim/duty_by_code.csv`). The duty row is still met at every corner, because the drift at the slow corners moves the ss part's 48.8 % towards 50 %.
+
+### 2.2 Block figures
+
+The block benches give the figures in the following table, at tt.
+
+| Bench | Figure | Schematic | Extracted |
+|---|---|---|---|
+| `delay_element` | duty of `quad` from its own replica (row `quad_duty` of `dbl_delay`) | | 49.59 % (49.38 to 49.87 % over the corners) |
+| `delay_element` | t_cmp, rising and falling | 1.734 and 1.738 ns | 2.043 and 2.037 ns |
+| `delay_element` | passive advance P | 0.812 ns | 0.76 ns |
+| `delay_element` | t_cmp − P | 0.924 ns | 1.28 ns |
+| `delay_element` | triangle swing, slope at the comparator | 91.6 mVpp, 64 mV/ns | |
+| `delay_element` | power | 61.8 uW | 62.4 uW |
+| `delay_line` | unit delay | 0.722 ns | 0.70 ns |
+| `delay_line` | span at tt, ss and ff trim conditions (row `span` of `dbl_line` at ff) | 10.83, 17.41, 6.61 ns | 10.45, 16.63, 6.33 ns |
+| `delay_line` | largest rising against falling difference | 0.08 ns | 0.27 ns |
+| `delay_line` | power | 30.7 uW | 35.5 uW |
+| `servo` | `qd` after ±4 sigma (30 mV) steps, settling | 49.70 and 49.85 % at tt (49.35 to 50.09 % over the corners), 3.19 us | |
+| `amplifier_loop` | crossover, phase margin | 264 kHz, 64.3° at tt (53.0° at slow_hot) | |
+
+The schematic figures are from `signoff sim` runs at tt during design, and the extracted ones from the sign-off runs of `signoff/dbl_delay.toml` and `signoff/dbl_line.toml` and the block benches on the extracted netlists. The extracted line is slower and skews more than its schematic, because every stage node carries about 20 fF of wiring, some of it coupled to the other channel.
+
+### 2.3 Run times
+
+The CPU time of one run at tt, on one core, is given in the following table against the budget of each.
+
+| Run | CPU time | Budget |
+|---|---|---|
+| whole-circuit run (`doubler`) | about 230 s | 90 s |
+| one `untrimmed` sample | about 190 s | 90 s |
+| `startup` | 179 s | 120 s |
+| `amplifier_loop` | about 170 s | 180 s |
+| `servo` | 174 s | 60 s |
+| `no_input` | 87 s | 60 s |
+| `delay_element`, `delay_line` | 20 and 22 s | 30 s |
+
+Every whole-circuit run opens its window 2 us after its start, because the servo settles towards its own balance for that long at slow_cold after the start passes, and the servo's 60 resistors and 40 transistors double the time a microsecond takes. `.ci/run` took 1598 s (26.6 minutes) on 8 cores for commit a8c0947 with every corner coded, against the 30 minutes aimed for.
 
 ## 3. Running it
 
