@@ -39,7 +39,7 @@ The core's area is 0.0221 mm², over the 0.02 mm² budget, mainly because the 14
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit a8c0947, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit d2edcf8 (the same figures as on a8c0947), with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
 
 The specification's rows are given in the following table.
 
@@ -92,7 +92,7 @@ The uniform duty drift with the code held is computed by `make drift` from the d
 | ff | 27 C, 1.2 V (trim) | 6.65 | 0.301 | 0.442 | 0 | 1.41 |
 | ff | fast_cold | 6.65 | 0.079 | 0.381 | −0.58 | 1.22 |
 
-The drift misses the budget at every corner but tt's cold ones. The pre-load cancels t_cmp − P rather than t_cmp, and with P fixed no mix of the replica's and the resistor's currents makes the line slow 1.68 times at slow_cold and 1.29 times at slow_hot together (`doc/failures.rst`, section 1.4). On the extracted core the steps are also uneven, 3.3 points between codes 7 and 8 at tt and 5.3 at ss (`trim/duty_by_code.csv`). The duty row is still met at every corner, because the drift at the slow corners moves the ss part's 48.8 % towards 50 %.
+The drift misses the budget everywhere but at tt, −40 C and 1.08 V. The pre-load cancels t_cmp − P rather than t_cmp, and with P fixed no mix of the replica's and the resistor's currents makes the line slow 1.68 times at slow_cold and 1.29 times at slow_hot together (`doc/failures.rst`, section 1.4). On the extracted core the steps are also uneven, 3.3 points between codes 7 and 8 at tt and 5.3 at ss (`trim/duty_by_code.csv`). The duty row is still met at every corner, because the drift at the slow corners moves the ss part's 48.8 % towards 50 %.
 
 ### 2.2 Block figures
 
@@ -110,26 +110,26 @@ The block benches give the figures in the following table, at tt.
 | `delay_line` | span at tt, ss and ff trim conditions (row `span` of `dbl_line` at ff) | 10.83, 17.41, 6.61 ns | 10.45, 16.63, 6.33 ns |
 | `delay_line` | largest rising against falling difference | 0.08 ns | 0.27 ns |
 | `delay_line` | power | 30.7 uW | 35.5 uW |
-| `servo` | `qd` after ±4 sigma (30 mV) steps, settling | 49.70 and 49.85 % at tt (49.35 to 50.09 % over the corners), 3.19 us | |
-| `amplifier_loop` | crossover, phase margin | 264 kHz, 64.3° at tt (53.0° at slow_hot) | |
+| `servo` | `qd` after ±4 sigma (30 mV) steps, settling | | 49.70 and 49.85 % at tt (49.35 to 50.09 % over the corners), 3.19 us |
+| `amplifier_loop` | crossover, phase margin | | 264 kHz, 64.3° at tt (53.0° at slow_hot) |
 
-The schematic figures are from `signoff sim` runs at tt during design, and the extracted ones from the sign-off runs of `signoff/dbl_delay.toml` and `signoff/dbl_line.toml` and the block benches on the extracted netlists. The extracted line is slower and skews more than its schematic, because every stage node carries about 20 fF of wiring, some of it coupled to the other channel.
+The schematic figures are from `signoff sim` runs at tt during design. The extracted ones are from the sign-off runs of `signoff/dbl_delay.toml` and `signoff/dbl_line.toml`, and for the servo and its loop from the CI run above, with the core extracted and the servo from its schematic. The extracted line is slower and skews more than its schematic, because every stage node carries about 20 fF of wiring, some of it coupled to the other channel.
 
 ### 2.3 Run times
 
-The CPU time of one run at tt, on one core, is given in the following table against the budget of each.
+The CPU time of one run at tt unless named, on one core, from `signoff sim` runs during design, is given in the following table against the budget of each. The whole-circuit runs were timed with a 1.5 us lead and now use 2 us, which was not timed alone.
 
 | Run | CPU time | Budget |
 |---|---|---|
-| whole-circuit run (`doubler`) | about 230 s | 90 s |
-| one `untrimmed` sample | about 190 s | 90 s |
+| whole-circuit run (`doubler`), 1.5 us lead | 193 s at tt, 242 s at slow_cold | 90 s |
+| one `untrimmed` sample, 1.5 us lead | 159 s | 90 s |
 | `startup` | 179 s | 120 s |
-| `amplifier_loop` | about 170 s | 180 s |
+| `amplifier_loop` | 166 s | 180 s |
 | `servo` | 174 s | 60 s |
 | `no_input` | 87 s | 60 s |
 | `delay_element`, `delay_line` | 20 and 22 s | 30 s |
 
-Every whole-circuit run opens its window 2 us after its start, because the servo settles towards its own balance for that long at slow_cold after the start passes, and the servo's 60 resistors and 40 transistors double the time a microsecond takes. `.ci/run` took 1598 s (26.6 minutes) on 8 cores for commit a8c0947 with every corner coded, against the 30 minutes aimed for.
+Every whole-circuit run opens its window 2 us after its start, because the servo settles towards its own balance for that long at slow_cold after the start passes, and the servo's resistors and transistors add about 70 % to the time a microsecond takes (115 against 67 s for the same 2.6 us on the schematic core). `.ci/run` took 1754 s (29.2 minutes) on 8 cores for commit d2edcf8 with every corner coded, within the 30 minutes aimed for but with little margin, and closed with 69 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
 
 ## 3. Running it
 
