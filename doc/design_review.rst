@@ -135,9 +135,10 @@ is named.
        move alternate crossings oppositely, an alternation no code removes.
      - High
      - ``dbl_servo`` compares ``qd`` with its complement through equal
-       dividers and filters and moves the amplifier's bias. Four fixed-seed
-       samples at tt, extracted core, gave 3.8 points at 3 sigma against 38
-       on the first circuit.
+       dividers and filters and moves the amplifier's bias. 30 fixed-seed
+       samples at tt, extracted core, give -4.32 to +2.23 points (mean and
+       3 sigma) against 38 points on the first circuit, and alternation up
+       to 1.58 points.
      - ``untrimmed_duty_3sigma`` row, ``alternation_pts`` of the
        ``untrimmed`` bench, ``servo`` bench
    * - 12. A reference that follows VDD at once against a filtered sense
@@ -152,7 +153,8 @@ is named.
      - Medium
      - Tones are injected in series at the servo's input, and the bench
        corrects for the complement inverter that a tone cannot pass.
-     - ``amplifier_stability`` row (``amplifier_loop`` bench)
+     - ``amplifier_stability`` row (``amplifier_loop`` bench): 64.3° at
+       tt, missed at slow_hot (53.0°) and slow_cold (57.9°), open
    * - 14. The servo's offset is divided by the divider ratio.
      - Medium
      - Complement comparison at ratio 0.5. The input pair alone gives about
