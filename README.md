@@ -115,7 +115,20 @@ The block benches give the figures in the following table, at tt.
 
 The schematic figures are from `signoff sim` runs at tt during design. The extracted ones are from the sign-off runs of `signoff/dbl_delay.toml` and `signoff/dbl_line.toml`, and for the servo and its loop from the CI run above, with the core extracted and the servo from its schematic. The extracted line is slower and skews more than its schematic, because every stage node carries about 20 fF of wiring, some of it coupled to the other channel.
 
-### 2.3 Run times
+### 2.3 Crossings
+
+The block benches were run once at the crossings of the specification's ranges that CI does not cover, with `signoff sim` on `trim/crossings.toml` at commit 4089a6b and the core extracted. The corners are ff at 1.08 V and 105 C with bcs passives (fast_hot_low), ss at 1.08 V and 105 C with bcs passives (slow_bcs) and ff at 1.32 V and −40 C with wcs passives (fast_wcs). The figures are given in the following table.
+
+| Bench | Figure | fast_hot_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| `squarer` | duty of sq at codes 4 and 4 | 49.83 % | 49.85 % | 50.01 % |
+| `delay_element` | duty of `quad`, t_cmp − P | 49.96 %, 0.92 ns | 49.60 %, 2.05 ns | 49.82 %, 0.88 ns |
+| `delay_line` | span, rising against falling | 6.91 ns, 0.12 ns | 13.02 ns, 0.17 ns | 7.12 ns, 0.20 ns |
+| `servo` | `qd` after ±4 sigma steps, settling | 49.19 to 49.44 %, 3.44 us | 49.58 to 49.79 %, 3.45 us | 49.37 to 49.63 %, 3.44 us |
+
+Every block works at the crossings. The servo misses its own residual and settling rows there as it does at slow_hot, and those rows stay open. The codes for passives against transistors and the whole doubler at the crossings (`make trim-crossings`) have not been run.
+
+### 2.4 Run times
 
 The CPU time of one run at tt unless named, on one core, from `signoff sim` runs during design, is given in the following table against the budget of each. The whole-circuit runs were timed with a 1.5 us lead and now use 2 us, which was not timed alone.
 
