@@ -24,21 +24,17 @@ namespace eval ::settled {
 # against its complement, is measured after two passes, and the correction
 # that puts it at 50 % follows from the swing of the triangle at the
 # amplifier's gate, since moving the bias by the whole swing moves the duty
-# by 100 %. A fourth pass repeats the step, and the
-# main run starts from it. The servo's capacitor is reset to its level and
-# correction at every pass, so the servo cannot wind it up in between. What
-# the servo's own offset leaves settles within the lead before the window,
-# which is 2 us because the servo settles that slowly at slow_cold.
+# by 100 %. A fourth pass repeats the step, and the main run starts from it.
+# The servo's capacitor is reset to its level and correction at every pass,
+# so the servo cannot wind it up in between. What the servo's own offset
+# leaves settles within the lead before the window, which is 2 us because
+# the servo settles that slowly at slow_cold.
 #
 # Each entry is {node kind argument}:
 #   fixed    the argument, a level in volts
 #   bias     the operating point of the argument node
 #   servo    the operating point of the argument node plus the correction
 #   held     the same, with no shape, for the servo's integrating capacitor
-#   supply   the argument times the supply
-#   settle   no level, the node's own value at the phase, which it reaches
-#            within the passes; the first pass starts it at the argument
-#            times the supply
 #   source   the mean over the pass of the argument node, times its scale
 #   shape    no level, the node's own value at the phase; the first pass
 #            starts it at the supply plus the argument, or at its operating
@@ -127,15 +123,6 @@ proc ::settled::control {stop save {step 0.3n}} {
                 lappend ops "set level$index = \"\$&v($argument)\""
                 lappend first "alterparam start$index = \$level$index"
                 lappend values "let value$index = \$level$index + \$correction"
-            }
-            supply {
-                lappend first "let first$index = $argument*v(vdd)" "alterparam start$index = \$&first$index"
-                lappend measures "meas tran area$index integ v($node) from=$from to=$to"
-                lappend values "let value$index = $argument*\$supply + now$index - area$index/$period"
-            }
-            settle {
-                lappend first "let first$index = $argument*v(vdd)" "alterparam start$index = \$&first$index"
-                lappend values "let value$index = now$index"
             }
             source {
                 lassign $argument source scale
@@ -276,6 +263,5 @@ echo "start_duty_error = $start_error"
     set start [expr {$first - $period/4}]
     set figures [::measure::clock_figures $wave $period $vdd $start $cycles]
     dict set figures power_uw [expr {[dict get $values supply_current]*$vdd*1e6}]
-    dict set figures correction_mv [expr {[dict get $values start_correction]*1e3}]
     return $figures
 }

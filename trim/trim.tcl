@@ -154,9 +154,6 @@ for {set round 0} {$round < 8} {incr round} {
 # Duty falls with the code. Codes 3, 7 and 11 bracket the crossing of 50 %,
 # every code inside the bracket is then run, and the code nearest 50 % is
 # kept.
-proc dly_code {code} {
-    return [lindex $code 2]
-}
 
 set coarse {}
 foreach dly {3 7 11} {
@@ -169,9 +166,9 @@ foreach code $coarse {
     set duty [figure $code duty]
     if {$duty eq ""} continue
     if {$duty > 50.0} {
-        set low [expr {max($low, [dly_code $code])}]
+        set low [expr {max($low, [lindex $code 2])}]
     } else {
-        set high [expr {min($high, [dly_code $code])}]
+        set high [expr {min($high, [lindex $code 2])}]
     }
 }
 set codes {}
@@ -179,13 +176,22 @@ for {set dly $low} {$dly <= $high} {incr dly} {
     lappend codes [list $thr_hi $thr_lo $dly]
 }
 evaluate $codes
-set dly ""
+
+# Every code run at the chosen squarer code, the search's own included
+set chosen {}
 foreach code [dict keys $measured] {
-    if {[lrange $code 0 1] ne [list $thr_hi $thr_lo]} continue
+    if {[lrange $code 0 1] eq [list $thr_hi $thr_lo]} {
+        lappend chosen $code
+    }
+}
+set chosen [lsort -integer -index 2 $chosen]
+
+set dly ""
+foreach code $chosen {
     set duty [figure $code duty]
     if {$duty eq ""} continue
     if {$dly eq "" || abs($duty - 50.0) < abs([figure [list $thr_hi $thr_lo $dly] duty] - 50.0)} {
-        set dly [dly_code $code]
+        set dly [lindex $code 2]
     }
 }
 if {$dly eq ""} {
@@ -262,8 +268,7 @@ if {[file exists $curve_path]} {
     }
     close $handle
 }
-foreach code [lsort -command {apply {{a b} {expr {[lindex $a 2] - [lindex $b 2]}}}} [dict keys $measured]] {
-    if {[lrange $code 0 1] ne [list $thr_hi $thr_lo]} continue
+foreach code $chosen {
     set value [figure $code duty]
     if {$value eq ""} { set value unusable } else { set value [format %.3f $value] }
     lappend curve [dict create process [lindex $key 0] res [lindex $key 1] cap [lindex $key 2] \
