@@ -63,9 +63,11 @@ the test or run that covers each are listed in the following table.
    * - A model with thresholds, slope and delay alone misses the comparator
        delay and the triangle's curvature by up to 3 points.
      - Medium
-     - The model takes τ, the advance, t_cmp per edge and the line's delay
-       per code from block benches at the same corner.
-     - ``model_agreement`` row (the model is not built yet)
+     - The model takes the advance (which holds τ and τ_hp), t_cmp for each
+       edge, the servo's residual and the line's rising and falling delay
+       per code from block benches at each corner (``make model-params``).
+     - ``model_agreement`` row and the 12 to 20 MHz sweep (pending, the
+       model bench is not built yet), ``tests/model.test``
    * - Trim codes keyed by process alone take the wrong code with passives
        opposite to the transistors.
      - Low
@@ -169,8 +171,9 @@ is named.
    * - 16. The run-time budget breaks with the servo.
      - Medium
      - One multi-tone loop run per corner, the servo's correction from the
-       start passes. A whole-circuit run still takes 200 to 280 s of CPU
-       against 90 s, because the servo needs a 2 us lead.
+       start segments. A whole-circuit run still takes about twice its
+       90 s, because its 190 transistors cost 1.2 ms of CPU an iteration
+       (failure note 3.14).
      - CI run time in the README
    * - 17. The comparator's delay drifts twice as fast as the line that
        cancels it.
@@ -184,8 +187,10 @@ is named.
    * - 18. The bench's own start caused the 2 us alternation.
      - Medium
      - ``clk_in``, the inner string nodes and the mean of ``sq`` start at
-       their periodic values (failure note 3.8).
-     - The settling check on every window
+       their periodic values (failure note 3.8). Each start segment
+       continues from every node of the one before, so no edge of ``qd`` is
+       lost and the lead is 16 periods (failure note 3.11).
+     - The settling check on every window, ``tests/settled.test``
    * - 19. The reference path's alternation is outside the servo's reach.
      - Medium
      - The squarer's code is searched on the whole circuit's odd against

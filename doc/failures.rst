@@ -173,11 +173,10 @@ shapes of the following pass by about 0.8 points, so it read a wrong slope.
 The correction is now found by two Newton steps whose slope is the swing of
 the triangle at the gate. Sense filters started at a quarter of the supply
 sat 2.6 mV from their periodic means and kicked the servo, and with the
-extracted core the servo still settles towards its own offset for about
-1.5 us at tt and 2 us at slow_cold, where 24 periods of lead left a drift of
-0.21 points. The window opens 32 input periods (2 us) after the start, and a
-whole-circuit run takes about 200 to 280 s of CPU, two to three times the
-90 s budget.
+extracted core the servo still settled for about 1.5 us at tt and 2 us at
+slow_cold, where 24 periods of lead left a drift of 0.21 points. The window
+then opened 32 input periods (2 us) after the start. Note 3.11 gives the
+cause of that settling.
 
 3.10 Delay line bench slots
 ---------------------------
@@ -185,6 +184,50 @@ The delay line bench steps the code once per 1.5-period slot, which bounds
 each delay at 30 ns, and codes 12 to 15 exceeded it at slow_cold. The slots
 are two periods long, and a 0.2 ns maximum step reads within 5 ps of a
 0.1 ns one in 22 s of CPU.
+
+3.11 An edge of qd lost at every restart
+----------------------------------------
+Each pass restarted from an operating point with only the listed slow
+nodes set, so the comparator and the line came up in their static state and
+``qd`` lost 2.5 ns of its first high time at tt. That kicked the sense
+dividers by 9 mV in opposite directions, the servo integrated the error for
+about 0.5 us, and it then took 2 us to recover, which is what the 2 us lead
+waited for. The start is now a chain of segments. Each one after the first
+starts from every node's last value, read from the segment's rawfile, and
+only the listed nodes move to their new levels. The first try also held the
+devices' own inner nodes (a cmim's inner plate, an rppd's thermal node),
+which undid the new level of every capacitor's node and started the window
+5.5 points off, so those nodes are now left to the operating point. With a
+lead of 16 periods the settling check reads at most 0.06 points at the four
+corners and on three mismatch samples.
+
+3.12 First stored point after tstart
+------------------------------------
+The last pass stored only its last period, with tstart at its start. ngspice
+stores its first point after tstart, so the integral missed 0.27 ns and every
+mean read 2.6 mV low, which moved the integrator, gate and coupling nodes
+together. Storing now starts 2 ns before the period.
+
+3.13 Start at the servo's own balance
+-------------------------------------
+The servo balances where its transconductor's mean output current (the drop
+across its 600 kOhm series resistor) vanishes, which its own offset moves a
+few tenths of a point off 50 %. A secant on that current, from two 2-period
+segments 1 % of the swing apart, started tt settled from its first cycle,
+but at slow_cold it read a slope of the wrong sign and started the window
+1.6 points off. It was not kept, and the start stays at 50 % of ``qd``.
+
+3.14 Run time
+-------------
+A whole-circuit run costs about 1.2 ms of CPU for each Newton iteration,
+80 % of it in the device models (about 190 PSP transistors at 5 us each),
+and takes about 9,400 time points a microsecond, because one node or
+another switches every few nanoseconds. A reltol of 1e-3 saved 30 % but
+moved edges by up to 275 ps and the alternation by 0.7 points. A 1 ns
+maximum step was not faster, and KLU cannot take an .ic on every node and
+leaves the model time alone. The segment start and the 16-period lead cut a
+32-cycle run from 78 to 59 periods of simulated time, still about twice the
+90 s budget, which assumed 120 transistors at a 0.2 ns step.
 
 4. Delay line
 =============
@@ -269,12 +312,15 @@ With the servo in the loop the doubler does not start within 5 us at any
 corner (5.48 to 5.5 us, the end of the run). The
 supply ramp couples ``vbp`` to vdd, and its 40 nA leg takes over 5 us to pull
 several pF of pmos gate down, so the transconductor runs on leakage and the
-correction runs to the clamp while ``qd`` is stuck. Two fixes were tried. A
+correction runs to the clamp while ``qd`` is stuck. Four fixes were tried. A
 weak always-on pull-up on the cascode gate broke the zero-current state but
 shifted the servo's balance to a residual of 0.9 points (49.1 %). A power-on
 pulse that pulled ``vbp`` down overshot it to 0.13 V, and the servo then
-slewed between bursts of toggling. Both were removed, and the start-up row
-stays open.
+slewed between bursts of toggling. A longer release of the activity
+detector changed nothing. A start-up kick that sinks about 3 uA from
+``vbp`` until a pmos unit on it conducts still left 5.49 us at tt, so the
+bias node alone does not hold the start. All were removed, and the start-up
+row stays open.
 
 5.6 Phase margin at the slow corners
 ------------------------------------
@@ -283,6 +329,13 @@ slow_hot and 57.9 at slow_cold, where the second sense pole moves down
 towards the 270 to 300 kHz crossover. Cutting that pole's cmim from 0.12 pF
 to 90 fF raised slow_cold from 59.5 to 61.1 degrees on an earlier netlist.
 Cutting it further to 45 fF gave only 54.9 degrees at slow_hot and moved the
-residual at tt to 49.68 %, outside its row, so it was not kept. The
-amplifier_stability row stays open.
+residual at tt to 49.68 %, outside its row, so it was not kept. A larger
+integrating capacitor puts the zero below the crossover for more lead: 1.5
+and 2 pF gave 58.1 and 61.8 degrees at slow_hot (69.2 at tt with 1.5 pF,
+64.2 at slow_cold with 2 pF). The correction then slews at 40 nA into the
+larger capacitor, and a 4 sigma step had not settled at the end of the
+3.6 us servo run (``qd`` at 48.0 to 51.5 % with 1.5 pF and 46.5 to 53.0 %
+with 2 pF, against 49.35 to 50.05 % with 1 pF), which would lengthen the
+start-up of a part far from typical. It was not kept either, and the
+amplifier_stability row stays open after these three attempts.
 
