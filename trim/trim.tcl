@@ -3,12 +3,20 @@
 # ==============================================================================
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require settled
+package require blocks
 
 set root   $::bench::root
 set script [file normalize [info script]]
 
-# Whole-circuit runs at once, each with one ngspice thread
+# Whole-circuit runs at once, each with one ngspice thread. A mismatch
+# sample (-sample) searches as the corner does, shares the machine with the
+# other samples and records nothing but its own figures.
 set jobs 5
+set sample 0
+if {[lindex $argv 0] eq "-sample"} {
+    set jobs 2
+    set sample 1
+}
 
 # ------------------------------------------------------------------------------
 # One code, run as a worker in its own folder
@@ -83,21 +91,11 @@ proc figure {code name} {
 # moves one threshold only, so the two offsets from the middle add, and the
 # pair predicted nearest 50 % is the start of the search.
 proc squarer_figures {corner} {
-    set handle [open [file join $::bench::root benches squarer.sp] r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [list [lindex $lines 0] ".include [dict get $corner header]" \
-                  ".include [dict get $corner netlist]"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.include\s+cells/} $line]} continue
-        lappend deck $line
-    }
     set names duty_mid_pct
     for {set code 0} {$code < 8} {incr code} {
         lappend names duty_hi${code}_pct duty_lo${code}_pct
     }
-    set output [::bench::run_deck $corner squarer [join $deck \n]]
-    return [::bench::echoed $output $names]
+    return [::blocks::figures $corner squarer $names]
 }
 
 set squarer [squarer_figures $corner]
@@ -200,6 +198,26 @@ if {$dly eq ""} {
 }
 set duty [figure [list $thr_hi $thr_lo $dly] duty]
 set alternation [figure [list $thr_hi $thr_lo $dly] alternation]
+
+# ------------------------------------------------------------------------------
+# Mismatch sample at its own code
+# ------------------------------------------------------------------------------
+if {$sample} {
+    set code [dict create thr_hi $thr_hi thr_lo $thr_lo dly $dly]
+    if {[catch {::settled::run $corner $code 0.8 32 trimmed} figures]} {
+        puts stderr "trim: the sample at its own code: $figures"
+        exit 1
+    }
+    ::bench::report thr_hi          $thr_hi %d
+    ::bench::report thr_lo          $thr_lo %d
+    ::bench::report dly             $dly %d
+    ::bench::report cycles_out      [dict get $figures cycles_out] %d
+    ::bench::report duty_pct        [dict get $figures duty_min]
+    ::bench::report duty_pct        [dict get $figures duty_max]
+    ::bench::report spur_f0_dbc     [dict get $figures spur_f0_dbc]
+    ::bench::report alternation_pts [dict get $figures alternation_pts]
+    exit 0
+}
 
 # ------------------------------------------------------------------------------
 # Records
