@@ -6,7 +6,7 @@ CONFIG   := signoff/doubler.toml
 CORNER   ?= tt
 TRIM_AT  := --at temp=27 --at vdd=1.2
 
-.PHONY: test unit doubler bench trim trim-crossings drift lock clean
+.PHONY: test unit doubler bench trim trim-crossings mismatch-trim model-params drift lock clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -70,6 +70,23 @@ trim: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner slow_hot $(TRIM_AT)
 	$(SIGNOFF) sim $(CONFIG) trim --corner fast_cold $(TRIM_AT)
 
+# The first ten mismatch samples, each trimmed by the same search and run at
+# its own code, every cycle held to 48 to 52 % and f0 to -28 dBc
+mismatch-trim: layout
+	$(SIGNOFF) sim $(CONFIG) mismatch_trim --corner tt --samples 10; \
+	tclsh trim/mismatch_record.tcl
+
+# Model parameters at each corner and its code, from the block benches
+MODEL_CORNERS := tt slow_hot fast_cold slow_cold
+
+model-params: layout
+	@mkdir -p model/corners
+	for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model_params --corner $$corner || exit 1; \
+	    cp build/signoff/doubler.sim.model_params/spec/model_params/$$corner/model_params.txt \
+	        model/corners/$$corner.txt || exit 1; \
+	done
+
 # Uniform duty drift with the code held, from the block benches
 drift: layout
 	tclsh trim/drift.tcl
@@ -95,6 +112,18 @@ trim-crossings: layout
 	    done; \
 	done
 	cat trim/crossings.txt
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+MODEL_BUILD   ?= build/model
+MODEL_SOURCES := model/doubler_model.sv model/doubler_model_tb.sv
+
+.PHONY: model-build
+
+model-build:
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/doubler_model.vvp $(MODEL_SOURCES)
 
 clean:
 	rm -rf build

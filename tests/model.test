@@ -1,0 +1,160 @@
+# ==============================================================================
+# model.test    behavioural model against duties worked by hand
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set here    [file dirname [file normalize [info script]]]
+set root    [file dirname $here]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    model-test-[pid]]
+set vvp     [file join $scratch doubler_model.vvp]
+file mkdir $scratch
+
+# ------------------------------------------------------------------------------
+# Ideal doubler
+# ------------------------------------------------------------------------------
+# P equals t_cmp, the line equals the fixed channel, and every rise equals its
+# fall, so each qd edge lands exactly T/4 after its ref edge.
+set ideal {
+    period_ns        62.5
+    sq_duty_pct      50.0
+    advance_ns       0.76
+    compare_rise_ns  0.76
+    compare_fall_ns  0.76
+    fixed_rise_ns    6.3
+    fixed_fall_ns    6.3
+    servo_duty_pct   50.0
+    line_rise_ns     6.3
+    line_fall_ns     6.3
+    xor_rise_ns      0.2
+    xor_fall_ns      0.2
+    cycles           2
+}
+
+# ------------------------------------------------------------------------------
+# Common procedures
+# ------------------------------------------------------------------------------
+proc plusargs {parameters} {
+    set arguments {}
+    dict for {name value} $parameters {
+        lappend arguments +$name=$value
+    }
+    return $arguments
+}
+
+# Exit status and output of one run
+proc run_model {parameters args} {
+    set status [catch {exec vvp $::vvp {*}[plusargs $parameters] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# Values printed under one name, for the ideal doubler with some changes
+proc printed {name changes args} {
+    lassign [run_model [dict merge $::ideal $changes] {*}$args] status output
+    if {$status} {
+        error "run failed: $output"
+    }
+    return [regexp -all -inline -line "^$name = (\\S+)\$" $output]
+}
+
+proc duties {changes} {
+    return [lmap {line value} [printed duty_pct $changes] {set value}]
+}
+
+proc periods {changes} {
+    return [lmap {line value} [printed period_ns $changes +print_periods] {set value}]
+}
+
+# ------------------------------------------------------------------------------
+# Build and run
+# ------------------------------------------------------------------------------
+test model-1.1 {the model builds with the make target} -body {
+    exec make -s -C $root model-build MODEL_BUILD=$scratch 2>@1
+    file exists $vvp
+} -result 1
+
+test model-1.2 {two output cycles for each input period} -body {
+    lassign [run_model [dict replace $ideal cycles 3]] status output
+    list $status [llength [regexp -all -inline -line {^duty_pct = } $output]] \
+        [regexp -inline -line {^cycles_out = .*$} $output]
+} -result {0 6 {{cycles_out = 6}}}
+
+test model-1.3 {a missing plusarg fails the run and is named} -body {
+    run_model [dict remove $ideal xor_fall_ns]
+} -match glob -result {1 {*missing plusargs: +xor_fall_ns*}}
+
+test model-1.4 {a missing cycle count fails the run} -body {
+    lindex [run_model [dict remove $ideal cycles]] 0
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Line against fixed channel
+# ------------------------------------------------------------------------------
+# 0.3125 ns is 1 % of the 31.25 ns output period, so every high time of
+# 15.625 ns loses or gains exactly one point.
+test model-2.1 {the ideal doubler gives 50 % in every cycle} -body {
+    duties {}
+} -result {50.0000 50.0000 50.0000 50.0000}
+
+test model-2.2 {a line 0.3125 ns slower than the fixed channel lowers the duty} -body {
+    duties {line_rise_ns 6.6125 line_fall_ns 6.6125}
+} -result {49.0000 49.0000 49.0000 49.0000}
+
+test model-2.3 {a line 0.3125 ns faster than the fixed channel raises the duty} -body {
+    duties {line_rise_ns 5.9875 line_fall_ns 5.9875}
+} -result {51.0000 51.0000 51.0000 51.0000}
+
+# ------------------------------------------------------------------------------
+# Squarer duty
+# ------------------------------------------------------------------------------
+# At 51 % sq is high 31.875 ns and low 30.625 ns. The mean crossings fall in
+# the middle of each phase, so with t_cmp - P at zero each high time is half
+# its cycle: 15.9375 of 31.875 ns, then 15.3125 of 30.625 ns. The cycle
+# lengths alternate and the duty does not.
+test model-3.1 {a 51 % squarer alternates the cycle lengths} -body {
+    periods {sq_duty_pct 51.0}
+} -result {31.8750 30.6250 31.8750 30.6250}
+
+test model-3.2 {a 51 % squarer leaves every cycle at 50 %} -body {
+    duties {sq_duty_pct 51.0}
+} -result {50.0000 50.0000 50.0000 50.0000}
+
+# With t_cmp 0.3125 ns over P both high times grow by it: 16.25 / 31.875 is
+# 50.98039 % and 15.625 / 30.625 is 51.02041 %.
+test model-3.3 {a 51 % squarer with an excess delay alternates the duty} -body {
+    duties {sq_duty_pct 51.0 compare_rise_ns 1.0725 compare_fall_ns 1.0725}
+} -result {50.9804 51.0204 50.9804 51.0204}
+
+# ------------------------------------------------------------------------------
+# XOR and driver
+# ------------------------------------------------------------------------------
+# Each cycle rises xor_rise after its ref edge and falls xor_fall after its qd
+# edge, so the duty moves by (xor_fall - xor_rise) / (T/2).
+test model-4.1 {a falling edge 0.3125 ns slower raises every cycle one point} -body {
+    duties {xor_fall_ns 0.5125}
+} -result {51.0000 51.0000 51.0000 51.0000}
+
+test model-4.2 {a rising edge 0.3125 ns slower lowers every cycle one point} -body {
+    duties {xor_rise_ns 0.5125}
+} -result {49.0000 49.0000 49.0000 49.0000}
+
+# ------------------------------------------------------------------------------
+# Duty servo
+# ------------------------------------------------------------------------------
+# A residual of 49.8 % asks for a qd high time of 31.125 ns against 31.25 ns,
+# so the rising edge of quad comes 0.0625 ns later and the falling one 0.0625
+# ns earlier: 15.6875 / 31.25 is 50.2 % and 15.5625 / 31.25 is 49.8 %.
+test model-5.1 {the servo residual alternates the duty} -body {
+    duties {servo_duty_pct 49.8}
+} -result {50.2000 49.8000 50.2000 49.8000}
+
+# A falling comparator 0.5 ns slower makes qd high 31.75 ns. The servo takes
+# 0.25 ns off each end, which leaves both edges 0.25 ns late: 15.875 / 31.25.
+test model-5.2 {the servo turns a rise against fall difference into a shift} -body {
+    duties {compare_fall_ns 1.26}
+} -result {50.8000 50.8000 50.8000 50.8000}
+
+file delete -force $scratch
+cleanupTests

@@ -37,6 +37,25 @@ The delay element and the delay line are drawn by Magic Tcl scripts under `layou
 
 The core's area is 0.0221 mm², over the 0.02 mm² budget, mainly because the 147 um segments of the 600 kOhm string set the delay element's width. Pictures of the two layouts are in `doc/dbl_delay.png` and `doc/dbl_line_layout.png`.
 
+### 1.1 Trim logic and model
+
+The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, clocked by `sq` with a clock-enable divider. It is the only logic in the macro, and it is idle while `auto` is low, when `dly` follows the static pins exactly. With `auto` high it searches `dly` from 1000 by successive approximation on one bit from the duty detector, `higher`, which it strobes after each settle window of 16 clock cycles. A last window dithers the code between the search's result and the next code, so the detector sees the mean of their duties and the code nearer 50 % is kept. Its ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clock` | in | `sq`, 16 MHz |
+| `reset_n` | in | asynchronous reset, active low |
+| `auto` | in | 1 selects the controller's code over the pins |
+| `code_pins[3:0]` | in | static code |
+| `higher` | in | detector bit, 1 when the output duty is above 50 % |
+| `strobe` | out | one-cycle pulse that clocks the detector's comparator |
+| `dly[3:0]` | out | code to the delay line |
+| `done` | out | the search has ended |
+
+The on-chip duty detector itself (the means of `clk_out` and its complement compared by a clocked comparator on transistors) is not built yet, so the macro's netlist does not contain the controller yet either.
+
+The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) places each edge of `sq`, `quad`, `qd`, the reference clock and `clk_out` by the operating equations of the design: the squarer's duty at its code, the triangle's crossings advanced by P and delayed by t_cmp for each edge, the servo's residual as an equal and opposite shift of the two crossings, the rising and falling delay of each line channel at its code, and the XOR's two delays. `make model-params` takes every parameter from the block benches at each corner and its code and writes `model/corners/`. The XOR has no block bench yet, so its delays are zero there.
+
 ## 2. Results
 
 Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit d2edcf8 (the same figures as on a8c0947), with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
@@ -161,6 +180,9 @@ The design targets outside CI are listed in the following table.
 | `make trim` | the code search at 27 C and 1.2 V for tt, ss with wcs passives and ff with bcs passives, written to `trim/codes.csv` and `trim/duty_by_code.csv` |
 | `make drift` | the delay element and delay line benches at each process's trim condition and corners, and the uniform duty drift with the code held, written to `trim/drift.csv` |
 | `make trim-crossings` | codes for passives against transistors, then each block's shortest bench and the whole doubler at the crossings, written to `trim/crossings.txt` |
+| `make mismatch-trim` | the first ten fixed-seed mismatch samples at tt, each trimmed by the same search and run at its own code, written to `trim/mismatch_trim.csv` |
+| `make model-params` | the block benches at each corner and its code, written as the model's parameters to `model/corners/` |
+| `make model-build` | the model and its testbench, compiled with Icarus |
 | `make bench BENCH=delay_line` | one bench at typical (`CORNER=` picks another) |
 | `make layout`, `make rules` | the drawn core, and the rule script on it |
 
@@ -176,5 +198,7 @@ The project needs the following tools, which come with the machine.
 | Magic 8.3 | the layout scripts and extraction |
 | KLayout's Python module (`$PYTHON_EXE`) | the rule script, the EXTBlock fix-up of Magic's GDS and the layout pictures, because Tcl here has no polygon geometry or GDS writer |
 | tclsh 8.6 with tcltest | testbench commands, the measurement library and its tests |
+| Icarus Verilog 13 | the model, the controller's reset test and its benches |
+| Yosys with `read_slang`, OpenROAD-flow-scripts | synthesis, place and route of the controller on the kit's standard cells |
 
-`.ci/run` installs Tcl, tcllib and make from Debian's packages and checks that `signoff`, Magic, KLayout's module and the kit are present.
+`.ci/run` installs Tcl, tcllib and make from Debian's packages and checks that `signoff`, Magic, KLayout's module, Icarus, Yosys, OpenROAD-flow-scripts and the kit are present.
