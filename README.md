@@ -145,23 +145,56 @@ The block benches were run once at the crossings of the specification's ranges t
 | `delay_line` | span, rising against falling | 6.91 ns, 0.12 ns | 13.02 ns, 0.17 ns | 7.12 ns, 0.20 ns |
 | `servo` | `qd` after ±4 sigma steps, settling | 49.19 to 49.44 %, 3.44 us | 49.58 to 49.79 %, 3.45 us | 49.37 to 49.63 %, 3.44 us |
 
-Every block works at the crossings. The servo misses its own residual and settling rows there as it does at slow_hot, and those rows stay open. The codes for passives against transistors and the whole doubler at the crossings (`make trim-crossings`) have not been run.
+Every block works at the crossings. The servo misses its own residual and settling rows there as it does at slow_hot, and those rows stay open.
+
+`make trim-crossings` was then run on commit acad6c4 (the same cell netlists) with the segment start. It found codes of their own for passives against transistors at 27 C and 1.2 V, 2/2/8 for ss with bcs passives and 6/6/8 for ff with wcs passives (`thr_hi`/`thr_lo`/`dly`, in `trim/codes.csv`), ran the block benches again with the same figures as above, and ran the whole doubler at each crossing with that process's code, as given in the following table (`trim/crossings.txt`).
+
+| Crossing | Code | Duty | Alternation | spur_f0 | spur_4f0 |
+|---|---|---|---|---|---|
+| slow_cold (ss, 1.08 V, −40 C, wcs) | 3/3/8 | 49.88 to 50.07 % | 0.06 points | −39.6 dBc | −58.8 dBc |
+| fast_hot_low (ff, 1.08 V, 105 C, bcs) | 5/5/7 | 51.31 to 52.73 % | 1.32 points | −33.4 dBc | −24.0 dBc |
+| slow_bcs (ss, 1.08 V, 105 C, bcs) | 2/2/8 | 50.39 to 50.85 % | 0.39 points | −44.1 dBc | −34.4 dBc |
+| fast_wcs (ff, 1.32 V, −40 C, wcs) | 6/6/8 | 48.87 to 50.04 % | 0.98 points | −36.2 dBc | −35.2 dBc |
+
+The doubler misses the duty window at fast_hot_low by 0.73 points, and that case stays listed in `signoff/pending`. The ff part is trimmed at 27 C and 1.2 V and held at 105 C and 1.08 V, where the line slows more than the comparator (the drift of section 2.1). The 4f0 spur there is within the specification's −23 dBc but misses the −30 dBc stretch. During the search at ff with wcs passives, codes 11, 12, 14 and 15 were refused as not settled (their even or odd cycles moved 0.24 to 0.33 points across the 16-cycle window, at duties of 39 to 46 %), so the search chose among the other codes.
+
+### 2.5 Trimmed mismatch samples
+
+`make mismatch-trim` trimmed each of the first ten fixed-seed mismatch samples at tt, 27 C and 1.2 V by the same search as `make trim`, and ran the whole doubler at its own code over 32 cycles (extracted core, commit 650a8d6's netlists and start). The results are given in the following table (`trim/mismatch_trim.csv`).
+
+| Sample | Code | Duty | spur_f0 | Alternation | Result |
+|---|---|---|---|---|---|
+| 1 | 4/1/8 | 48.39 to 48.90 % | −44.9 dBc | 0.36 points | meets |
+| 2 | 3/7/8 | 48.28 to 48.43 % | −54.4 dBc | 0.07 points | meets |
+| 3 | 7/2/8 | 49.14 to 49.32 % | −56.9 dBc | 0.03 points | meets |
+| 4 | 7/5/8 | 48.56 to 50.09 % | −33.5 dBc | 1.32 points | meets |
+| 5 | 0/1/8 | 47.99 to 48.85 % | −37.6 dBc | 0.80 points | misses |
+| 6 | 3/3/8 | 50.36 to 50.78 % | −45.5 dBc | 0.27 points | meets |
+| 7 | 3/7/7 | 51.41 to 51.72 % | −51.8 dBc | 0.17 points | meets |
+| 8 | 6/0/8 | 48.75 to 49.64 % | −39.1 dBc | 0.71 points | meets |
+| 9 | 2/0/8 | 48.77 to 49.37 % | −41.5 dBc | 0.50 points | meets |
+| 10 | 3/6/8 | 49.90 to 50.40 % | −43.3 dBc | 0.43 points | meets |
+
+Nine samples meet 48 to 52 % in every cycle and −28 dBc at f0. Sample 5 misses by 0.01 points. The step between codes 7 and 8 is 3.3 points at tt, so a part whose matched point falls between them ends up to 1.7 points from 50 %, and its alternation of 0.8 points takes the worst cycle below 48 %. The sample stays listed in `signoff/pending`.
 
 ### 2.4 Run times
 
-The CPU time of one run at tt unless named, on one core, from `signoff sim` runs during design, is given in the following table against the budget of each. The whole-circuit runs were timed with a 1.5 us lead and now use 2 us, which was not timed alone.
+A whole-circuit run starts from a chain of short segments. The first starts from the operating point with every slow node at its level, and each later one continues from every node of the one before, with the slow nodes moved to their new levels and two Newton steps on the servo's correction (`doc/failures.rst`, sections 3.11 to 3.13). The window then opens 16 input periods (1 us) into the main run, where it opened after 2 us before. The CPU time of one run on one core, from `signoff sim` runs with the core extracted, is given in the following table against the budget of each. The runs marked shared ran while six or more other ngspice runs shared the 8 cores, which inflates their times.
 
 | Run | CPU time | Budget |
 |---|---|---|
-| whole-circuit run (`doubler`), 1.5 us lead | 193 s at tt, 242 s at slow_cold | 90 s |
-| one `untrimmed` sample, 1.5 us lead | 159 s | 90 s |
+| whole-circuit run (`doubler`), 32 cycles | 183 s at tt, 175 to 204 s at the other corners (shared); 255 s at tt with the 2 us lead before | 90 s |
+| one `untrimmed` sample, 16 cycles | 143 s (shared) | 90 s |
+| `trim_range`, two codes | 255 s (shared) | 180 s |
 | `startup` | 179 s | 120 s |
 | `amplifier_loop` | 166 s | 180 s |
 | `servo` | 174 s | 60 s |
 | `no_input` | 87 s | 60 s |
 | `delay_element`, `delay_line` | 20 and 22 s | 30 s |
+| `logic` | 1 s | |
+| `flow` (OpenROAD, two threads) | 98 s (3.5 minutes of wall time, shared) | |
 
-Every whole-circuit run opens its window 2 us after its start, because the servo settles towards its own balance for that long at slow_cold after the start passes, and the servo's resistors and transistors add about 70 % to the time a microsecond takes (115 against 67 s for the same 2.6 us on the schematic core). `.ci/run` took 1754 s (29.2 minutes) on 8 cores for commit d2edcf8 with every corner coded, within the 30 minutes aimed for but with little margin, and closed with 69 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
+The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). @CI@
 
 ## 3. Running it
 
