@@ -147,7 +147,7 @@ The block benches were run once at the crossings of the specification's ranges t
 
 Every block works at the crossings. The servo misses its own residual and settling rows there as it does at slow_hot, and those rows stay open.
 
-`make trim-crossings` was then run on commit acad6c4 (the same cell netlists) with the segment start. It found codes of their own for passives against transistors at 27 C and 1.2 V, 2/2/8 for ss with bcs passives and 6/6/8 for ff with wcs passives (`thr_hi`/`thr_lo`/`dly`, in `trim/codes.csv`), ran the block benches again with the same figures as above, and ran the whole doubler at each crossing with that process's code, as given in the following table (`trim/crossings.txt`).
+`make trim-crossings` was then run on the cell netlists and the segment start as they stand from commit bf421cc. It found codes of their own for passives against transistors at 27 C and 1.2 V, 2/2/8 for ss with bcs passives and 6/6/8 for ff with wcs passives (`thr_hi`/`thr_lo`/`dly`, in `trim/codes.csv`), ran the block benches again with the same figures as above, and ran the whole doubler at each crossing with that process's code, as given in the following table (`trim/crossings.txt`).
 
 | Crossing | Code | Duty | Alternation | spur_f0 | spur_4f0 |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ The doubler misses the duty window at fast_hot_low by 0.73 points, and that case
 
 ### 2.5 Trimmed mismatch samples
 
-`make mismatch-trim` trimmed each of the first ten fixed-seed mismatch samples at tt, 27 C and 1.2 V by the same search as `make trim`, and ran the whole doubler at its own code over 32 cycles (extracted core, commit 650a8d6's netlists and start). The results are given in the following table (`trim/mismatch_trim.csv`).
+`make mismatch-trim` trimmed each of the first ten fixed-seed mismatch samples at tt, 27 C and 1.2 V by the same search as `make trim`, and ran the whole doubler at its own code over 32 cycles (extracted core, the cell netlists and the segment start as they stand from commit bf421cc). The results are given in the following table (`trim/mismatch_trim.csv`).
 
 | Sample | Code | Duty | spur_f0 | Alternation | Result |
 |---|---|---|---|---|---|
