@@ -58,7 +58,7 @@ The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) 
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit d2edcf8 (the same figures as on a8c0947), with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 06f39be, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
 
 The specification's rows are given in the following table.
 
@@ -66,19 +66,25 @@ The specification's rows are given in the following table.
 |---|---|---|---|---|---|---|
 | doubling_tt | 64 | 64 | — | — | — | met |
 | doubling | 64 | 64 | 64 | 64 | 64 | met |
-| duty | 48 to 52 % | 48.97 to 49.44 | 50.14 to 50.73 | 49.75 to 50.77 | 49.80 to 50.17 | met |
-| spur_f0 | ≤ −28 dBc | −43.9 | −42.4 | −37.8 | −39.6 | met |
-| spur_4f0 | ≤ −23 dBc (stretch −30) | −31.9 | −37.9 | −41.9 | −59.7 | met, stretch met |
+| duty | 48 to 52 % | 48.97 to 49.43 | 50.15 to 50.69 | 49.80 to 50.70 | 49.88 to 50.07 | met |
+| spur_f0 | ≤ −28 dBc | −44.0 | −42.8 | −38.0 | −39.6 | met |
+| spur_4f0 | ≤ −23 dBc (stretch −30) | −31.9 | −37.8 | −41.9 | −58.8 | met, stretch met |
 | small_input_doubling | 64 | 64 | 64 | 64 | 64 | met |
-| small_input_duty | 45 to 55 % | 48.98 to 49.40 | 50.12 to 50.69 | 49.73 to 50.78 | 49.71 to 50.25 | met |
-| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −4.32 to +2.23 (mean ± 3σ) | — | — | — | met |
+| small_input_duty | 45 to 55 % | 48.99 to 49.41 | 50.16 to 50.66 | 49.72 to 50.79 | 49.88 to 50.07 | met |
+| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −4.31 to +2.23 (mean ± 3σ) | — | — | — | met |
 | power | ≤ 200 uW (stretch 80) | 140.8 | — | — | — | met, stretch missed |
 | trim_range_high | ≥ 60 % | 68.42 | — | — | — | met |
 | trim_range_low | ≤ 40 % | 35.38 | — | — | — | met |
 | squarer_stability | ≥ 60° | 99.7 | 101.7 | 98.9 | 101.0 | met |
 | amplifier_stability | ≥ 60° | 64.2 | 53.0 | 62.9 | 57.9 | missed at slow_hot and slow_cold (pending) |
 | startup | ≤ 5 us | 5.49 | 5.50 | 5.48 | 5.50 | missed (pending) |
-| model_agreement | ≤ 0.5 points | — | — | — | — | no model yet (pending) |
+| model_agreement | ≤ 0.5 points | — | — | — | — | no model bench yet (pending) |
+| auto_trim_tt, auto_trim | 48 to 52 % | — | — | — | — | no detector yet (pending) |
+| logic_bench | 0 failures | 0 | — | — | — | met |
+| logic_reset | 0 unknown outputs | 0 | — | — | — | met |
+| flow_violations | 0 | 0 | — | — | — | met |
+| flow_setup_slack | ≥ 0 ns (slow and fast, 5 % derate) | 35.59 | — | — | — | met |
+| flow_hold_slack | ≥ 0 ns (slow and fast, 5 % derate) | 0.114 | — | — | — | met |
 
 The project's own rows are given in the following table.
 
@@ -89,11 +95,13 @@ The project's own rows are given in the following table.
 | servo_settling | ≤ 3.4 us | 3.19 | 3.45 | 3.44 | 2.90 | missed at slow_hot and fast_cold (pending) |
 | servo_power | ≤ 10 uW | 4.28 | — | — | — | met |
 | no_input | 0 edges | 0 | 0 | 0 | 0 | met |
-| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.58 (mean + 3σ) | — | — | — | met |
+| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.55 (mean + 3σ) | — | — | — | met |
 
-The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner and the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Two planted faults are caught: the servo's swapped inputs fail `servo_residual_tt`, and a removed substrate tie in the delay element fails the LU.b rule.
+The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner and the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Three planted faults are caught: the servo's swapped inputs fail `servo_residual_tt`, a removed substrate tie in the delay element fails the LU.b rule, and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
 
-The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold, and it keeps the doubler from settling within 5 us after the supply ramp: its bias node carries several pF of pmos gate on a 40 nA leg and starts in over 5 us (`doc/failures.rst`, section 5). The start-up row is therefore open at every corner.
+The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold, and the doubler does not settle within 5 us after the supply ramp with the servo in the loop (`doc/failures.rst`, section 5.5). The start-up row is therefore open at every corner.
+
+The logic rows come from the same run. `logic` runs the controller's reset test in Icarus and its closed loop around the model at the model's parameters for each corner (`model/corners/`), where the search ends on the static code of each corner (8, 8, 7, 8) and every cycle after `done` is inside 48 to 52 % in the model. `flow` routes the controller through the kit's stock OpenROAD flow with slow and fast Liberty on a 60 by 60 um core.
 
 ### 2.1 Drift with the code held
 
@@ -194,7 +202,7 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 | `logic` | 1 s | |
 | `flow` (OpenROAD, two threads) | 98 s (3.5 minutes of wall time, shared) | |
 
-The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). @CI@
+The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1151 s (19.2 minutes) on 8 cores for commit 06f39be with every corner coded, against 1754 s before the segment start, and closed with 101 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
 
 ## 3. Running it
 
