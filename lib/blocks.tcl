@@ -22,3 +22,59 @@ proc ::blocks::figures {corner bench names} {
     set output [::bench::run_deck $corner $bench [join $deck \n]]
     return [::bench::echoed $output $names]
 }
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+# The model's parameters at the corner and code, from the squarer, delay
+# element, delay line and servo benches. Returns a dict of the scalars and the
+# line's per-code delays as lists.
+proc ::blocks::model_parameters {corner code} {
+    set thr_hi [dict get $code thr_hi]
+    set thr_lo [dict get $code thr_lo]
+
+    # Each squarer code moves one threshold, so the two offsets from the
+    # middle add, as in the trim search.
+    set names duty_mid_pct
+    for {set index 0} {$index < 8} {incr index} {
+        lappend names duty_hi${index}_pct duty_lo${index}_pct
+    }
+    set line_names {fixed_rise_ns fixed_fall_ns}
+    for {set index 0} {$index < 16} {incr index} {
+        lappend line_names rise_ns_code$index fall_ns_code$index
+    }
+    set squarer [figures $corner squarer $names]
+    set element [figures $corner delay_element {tcmp_rise_ns tcmp_fall_ns advance_ns}]
+    set line    [figures $corner delay_line $line_names]
+
+    # The servo's residual is the mean of qd after its two offset steps.
+    set script [file join $::bench::root benches servo.tcl]
+    if {[catch {exec -ignorestderr [info nameofexecutable] $script} output]} {
+        error "servo bench: $output"
+    }
+    set residuals [regexp -all -inline -line {^qd_duty_pct = (\S+)$} $output]
+    if {[llength $residuals] != 4} {
+        error "the servo bench printed no residual pair"
+    }
+
+    set rises {}
+    set falls {}
+    for {set index 0} {$index < 16} {incr index} {
+        lappend rises [dict get $line rise_ns_code$index]
+        lappend falls [dict get $line fall_ns_code$index]
+    }
+    return [dict create \
+        period_ns       [expr {$::bench::period*1e9}] \
+        sq_duty_pct     [expr {[dict get $squarer duty_hi${thr_hi}_pct] + [dict get $squarer duty_lo${thr_lo}_pct]
+                               - [dict get $squarer duty_mid_pct]}] \
+        advance_ns      [dict get $element advance_ns] \
+        compare_rise_ns [dict get $element tcmp_rise_ns] \
+        compare_fall_ns [dict get $element tcmp_fall_ns] \
+        fixed_rise_ns   [dict get $line fixed_rise_ns] \
+        fixed_fall_ns   [dict get $line fixed_fall_ns] \
+        servo_duty_pct  [expr {([lindex $residuals 1] + [lindex $residuals 3])/2.0}] \
+        xor_rise_ns     0.0 \
+        xor_fall_ns     0.0 \
+        line_rise_ns    $rises \
+        line_fall_ns    $falls]
+}

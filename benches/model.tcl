@@ -1,0 +1,86 @@
+# ==============================================================================
+# model.tcl    model against the whole circuit at one corner
+# ==============================================================================
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require blocks
+package require settled
+
+set cycles 32
+
+lassign [::bench::start model.tcl] corner code
+set dir [dict get $corner dir]
+set dly [dict get $code dly]
+
+proc stop {message} {
+    puts stderr "model.tcl: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Model at the corner's block figures
+# ------------------------------------------------------------------------------
+if {[catch {::blocks::model_parameters $corner $code} parameters]} {
+    stop $parameters
+}
+
+set sources [list [file join $::bench::root model doubler_model.sv] \
+                  [file join $::bench::root model doubler_model_tb.sv]]
+set binary [file join $dir doubler_model.vvp]
+if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
+    stop "iverilog: $message"
+}
+
+set plusargs {}
+foreach name {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns fixed_rise_ns
+              fixed_fall_ns servo_duty_pct xor_rise_ns xor_fall_ns} {
+    lappend plusargs +$name=[dict get $parameters $name]
+}
+lappend plusargs +line_rise_ns=[lindex [dict get $parameters line_rise_ns] $dly] \
+                 +line_fall_ns=[lindex [dict get $parameters line_fall_ns] $dly] \
+                 +cycles=[expr {$cycles + 2}]
+if {[catch {exec vvp -n $binary {*}$plusargs} output]} {
+    stop "vvp: $output"
+}
+
+# The model starts with quad and qd low, so its first input period is left out.
+set matches [regexp -all -inline -line {^duty_pct = (\S+)$} $output]
+set model_duties [lmap {line value} $matches {set value}]
+if {[llength $model_duties] < 2*$cycles} {
+    stop "the model gave [llength $model_duties] output cycles"
+}
+set model_duties [lrange $model_duties 2 end]
+
+# ------------------------------------------------------------------------------
+# Whole circuit at the same corner and code
+# ------------------------------------------------------------------------------
+if {[catch {::settled::run $corner $code 0.8 $cycles model} figures]} {
+    stop $figures
+}
+set circuit_duties [dict get $figures duties]
+
+# ------------------------------------------------------------------------------
+# Largest gap over the cycles
+# ------------------------------------------------------------------------------
+# Which model cycle an output cycle of the circuit stands for is known only to
+# within the alternation's two phases, so the phase with the smaller gap is
+# taken.
+set gap ""
+foreach phase {0 1} {
+    set worst 0.0
+    set index 0
+    foreach duty $circuit_duties {
+        set model [lindex $model_duties [expr {$index + $phase}]]
+        if {$model eq ""} {
+            stop "the model has fewer cycles than the circuit"
+        }
+        set worst [expr {max($worst, abs($duty - $model))}]
+        incr index
+    }
+    if {$gap eq "" || $worst < $gap} {
+        set gap $worst
+    }
+}
+
+::bench::report model_duty_pct   [::measure::mean $model_duties]
+::bench::report circuit_duty_pct [::measure::mean $circuit_duties]
+::bench::report duty_gap_pts     $gap

@@ -54,7 +54,7 @@ The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, cl
 
 The on-chip duty detector itself (the means of `clk_out` and its complement compared by a clocked comparator on transistors) is not built yet, so the macro's netlist does not contain the controller yet either.
 
-The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) places each edge of `sq`, `quad`, `qd`, the reference clock and `clk_out` by the operating equations of the design: the squarer's duty at its code, the triangle's crossings advanced by P and delayed by t_cmp for each edge, the servo's residual as an equal and opposite shift of the two crossings, the rising and falling delay of each line channel at its code, and the XOR's two delays. `make model-params` takes every parameter from the block benches at each corner and its code and writes `model/corners/`. The XOR has no block bench yet, so its delays are zero there.
+The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) places each edge of `sq`, `quad`, `qd`, the reference clock and `clk_out` by the operating equations of the design: the squarer's duty at its code, the triangle's crossings advanced by P and delayed by t_cmp for each edge, the servo's residual as an equal and opposite shift of the two crossings, the rising and falling delay of each line channel at its code, and the XOR's two delays. `make model-params` takes every parameter from the block benches at each corner and its code and writes `model/corners/`. The `model` bench does the same inside one run at its corner, runs the model at the corner's code, runs the whole circuit at the same corner and code, and prints the largest difference between the two over the 64 output cycles (`duty_gap_pts`). The XOR has no block bench yet, so its delays are zero in both.
 
 ## 2. Results
 
