@@ -339,3 +339,15 @@ with 2 pF, against 49.35 to 50.05 % with 1 pF), which would lengthen the
 start-up of a part far from typical. It was not kept either, and the
 amplifier_stability row stays open after these three attempts.
 
+
+6. Model
+========
+
+6.1 Model duty below the circuit's away from tt
+-----------------------------------------------
+The first model bench (``signoff sim``, extracted core) reads a largest gap of
+0.41 points at tt and 0.84 at slow_hot, where the model's mean duty is
+49.72 % against the circuit's 50.42 %. The model has no XOR and driver
+delays yet, because no block bench measures them, and it takes the line's
+delays from the line's own bench, whose loads are not the XOR's. The
+model_agreement row stays open until both are in.

@@ -58,7 +58,7 @@ The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) 
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 06f39be, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 4ba0368, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
 
 The specification's rows are given in the following table.
 
@@ -78,7 +78,7 @@ The specification's rows are given in the following table.
 | squarer_stability | ≥ 60° | 99.7 | 101.7 | 98.9 | 101.0 | met |
 | amplifier_stability | ≥ 60° | 64.2 | 53.0 | 62.9 | 57.9 | missed at slow_hot and slow_cold (pending) |
 | startup | ≤ 5 us | 5.49 | 5.50 | 5.48 | 5.50 | missed (pending) |
-| model_agreement | ≤ 0.5 points | — | — | — | — | no model bench yet (pending) |
+| model_agreement | ≤ 0.5 points | 0.41 | 0.84 | 0.30 | 0.14 | missed at slow_hot (pending) |
 | auto_trim_tt, auto_trim | 48 to 52 % | — | — | — | — | no detector yet (pending) |
 | logic_bench | 0 failures | 0 | — | — | — | met |
 | logic_reset | 0 unknown outputs | 0 | — | — | — | met |
@@ -199,10 +199,11 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 | `servo` | 174 s | 60 s |
 | `no_input` | 87 s | 60 s |
 | `delay_element`, `delay_line` | 20 and 22 s | 30 s |
+| `model`, block benches, servo, model and one 32-cycle run | 361 s at slow_hot, 392 s at tt (shared) | |
 | `logic` | 1 s | |
 | `flow` (OpenROAD, two threads) | 98 s (3.5 minutes of wall time, shared) | |
 
-The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1151 s (19.2 minutes) on 8 cores for commit 06f39be with every corner coded, against 1754 s before the segment start, and closed with 101 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
+The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1437 s (24.0 minutes) on 8 cores for commit 4ba0368 with every corner coded (1151 s for commit 06f39be, before the `model` bench was added, against 1754 s before the segment start), and closed with 101 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
 
 ## 3. Running it
 
