@@ -3,7 +3,7 @@
 // =============================================================================
 
 module dly_trim #(
-    parameter int SETTLE = 16
+    parameter int SETTLE = 8
 ) (
     input  logic       clock,
     input  logic       reset_n,
@@ -11,6 +11,7 @@ module dly_trim #(
     input  logic [3:0] code_pins,
     input  logic       higher,
     output logic       strobe,
+    output logic       clear,
     output logic [3:0] dly,
     output logic       done
 );
@@ -34,8 +35,14 @@ module dly_trim #(
     // Search
     // -------------------------------------------------------------------------
     // auto is a static pin taken without a synchroniser. From the idle state
-    // only count[0] can change as it rises, so a rise close to the clock just
-    // starts the search one cycle later; SETTLE of 2 or more keeps it so.
+    // only count[0] and clear can change as it rises, so a rise close to the
+    // clock just starts the search one cycle later; SETTLE of 2 or more keeps
+    // it so.
+    //
+    // The detector integrates over the SETTLE periods between clear falling
+    // and strobe falling, and decides as strobe falls. clear holds it reset
+    // through the period after each code change, whose first edge of ref
+    // still ran at the old code.
     //
     // The detector only tells above from below 50 %, so the window after the
     // four trial bits alternates dly between code and code + 1 on every cycle
@@ -46,6 +53,7 @@ module dly_trim #(
         if (!reset_n) begin
             count    <= '0;
             strobe   <= 1'b0;
+            clear    <= 1'b1;
             trial    <= START;
             code     <= START;
             upper    <= 1'b0;
@@ -53,12 +61,14 @@ module dly_trim #(
         end else if (!auto) begin
             count    <= '0;
             strobe   <= 1'b0;
+            clear    <= 1'b1;
             trial    <= START;
             code     <= START;
             upper    <= 1'b0;
             finished <= 1'b0;
         end else if (!finished) begin
             strobe <= count == WIDTH'(SETTLE - 1);
+            clear  <= count == WIDTH'(LAST);
             upper  <= dither && !top && !upper && count != WIDTH'(LAST);
 
             if (count == WIDTH'(LAST)) begin

@@ -7,7 +7,7 @@ module loop_tb;
 
     localparam real femtoseconds_per_ns = 1.0e6;
 
-    localparam int  SETTLE     = 16;
+    localparam int  SETTLE     = 8;
     localparam int  CYCLE      = SETTLE + 2;
     localparam int  SEARCH     = 5 * CYCLE;
     localparam int  MEASURED   = 4;
@@ -179,6 +179,7 @@ module loop_tb;
     logic [3:0] code_pins  = 4'b0000;
     logic       higher     = 1'b0;
     wire        strobe;
+    wire        clear;
     wire  [3:0] dly;
     wire        done;
 
@@ -199,6 +200,7 @@ module loop_tb;
         .code_pins (code_pins),
         .higher    (higher),
         .strobe    (strobe),
+        .clear     (clear),
         .dly       (dly),
         .done      (done)
     );

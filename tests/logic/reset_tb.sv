@@ -6,7 +6,7 @@
 module reset_tb;
 
     localparam real PERIOD = 62.5;
-    localparam int  SETTLE = 16;
+    localparam int  SETTLE = 8;
     localparam int  DITHER = 4 * (SETTLE + 2);
     localparam int  SEARCH = 5 * (SETTLE + 2);
 
@@ -25,6 +25,7 @@ module reset_tb;
     // idle state's own clear would hide a missing reset value from the first.
     logic [1:0] auto = 2'b10;
     logic [1:0] strobe;
+    logic [1:0] clear;
     logic [3:0] dly [2];
     logic [1:0] done;
 
@@ -36,6 +37,7 @@ module reset_tb;
             .code_pins (code_pins),
             .higher    (higher),
             .strobe    (strobe[i]),
+            .clear     (clear[i]),
             .dly       (dly[i]),
             .done      (done[i])
         );
@@ -49,8 +51,9 @@ module reset_tb;
     always @(posedge clock or negedge clock) begin
         if (running) begin
             for (int i = 0; i < 2; i++) begin
-                samples += 3;
+                samples += 4;
                 if ($isunknown(strobe[i])) unknowns++;
+                if ($isunknown(clear[i]))  unknowns++;
                 if ($isunknown(dly[i]))    unknowns++;
                 if ($isunknown(done[i]))   unknowns++;
             end

@@ -13,7 +13,7 @@
 // between two codes leaves the mean at exactly 50 %, which does not read as
 // higher, so a tie keeps the lower code, the one above 50 %.
 module search_lane #(
-    parameter int SETTLE = 16
+    parameter int SETTLE = 8
 ) (
     input  logic clock,
     output int   cases,
@@ -31,6 +31,7 @@ module search_lane #(
     logic [3:0] code_pins = 4'b0000;
     logic       higher    = 1'b0;
     logic       strobe;
+    logic       clear;
     logic [3:0] dly;
     logic       done;
 
@@ -139,6 +140,9 @@ module search_lane #(
             if (strobe !== (count < SEARCH && count % CYCLE == SETTLE)) begin
                 fail($sformatf("strobe %b after edge %0d", strobe, count));
             end
+            if (clear !== (count % CYCLE == 0 || count >= SEARCH)) begin
+                fail($sformatf("clear %b after edge %0d", clear, count));
+            end
             if (done !== (count >= SEARCH)) begin
                 fail($sformatf("done %b after edge %0d", done, count));
             end
@@ -212,7 +216,7 @@ module search_tb;
 
     always #(PERIOD / 2) clock = ~clock;
 
-    search_lane #(.SETTLE(16)) standard (
+    search_lane #(.SETTLE(8)) standard (
         .clock    (clock),
         .cases    (cases[0]),
         .failures (failures[0]),
