@@ -6,6 +6,10 @@ package provide bench 1.0
 namespace eval ::bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 62.5e-9
+
+    # The cells that the static codes depend on. The duty detector is not
+    # among them: it only reads clk_out.
+    variable coded_cells {dbl_delay dbl_line dbl_schmitt dbl_servo dbl_squarer dbl_top dbl_xor}
 }
 
 # ------------------------------------------------------------------------------
@@ -249,16 +253,18 @@ proc ::bench::report {name value {format %.4g}} {
 # ------------------------------------------------------------------------------
 # Netlist hash for the trim record
 # ------------------------------------------------------------------------------
-# SHA-256 over the cell netlists in name order, each preceded by its name.
+# SHA-256 over the coded cells' netlists in name order, each preceded by its name.
 # Comments, blank lines and spacing are left out, so only a change that
 # reaches the simulator makes the record stale.
 proc ::bench::netlist_hash {{cells ""}} {
     variable root
+    variable coded_cells
     if {$cells eq ""} {
         set cells [file join $root cells]
     }
     set text ""
     foreach path [lsort [glob -directory $cells *.spice]] {
+        if {[file rootname [file tail $path]] ni $coded_cells} continue
         set handle [open $path r]
         set lines [split [read $handle] \n]
         close $handle
