@@ -116,6 +116,7 @@ end
 * A delay that ends after its slot fails the sweep, since the next code
 * would have moved it.
 set skew_max = 0
+set step_min = 1
 set previous_mean = -1
 set matched = -1
 set mean_code7 = -1
@@ -161,6 +162,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
     let fixed_mean = $fixed_mean
     let previous_mean = $previous_mean
+    if previous_mean > 0
+      let step = mean - previous_mean
+      let step_min = $step_min
+      if step < step_min
+        set step_min = "$&step"
+      end
+    end
     if previous_mean > 0 & fixed_mean > 0 & fixed_mean >= previous_mean & fixed_mean <= mean & mean > previous_mean
       let matched = value - 1 + (fixed_mean - previous_mean)/(mean - previous_mean)
       set matched = "$&matched"
@@ -181,6 +189,7 @@ if $failed = 0
   let span_ns = ($mean_last - $mean_first)*1e9
   let unit_ns = span_ns/15
   let skew_max_ns = $skew_max*1e9
+  let step_min_ns = $step_min*1e9
   let offset_code7_ns = ($fixed_mean - $mean_code7)*1e9
   let unloaded_ns = $fixed_mean*1e9 - 7.5*unit_ns
   echo "span_ns = $&span_ns"
@@ -188,6 +197,7 @@ if $failed = 0
   echo "unloaded_ns = $&unloaded_ns"
   echo "offset_code7_ns = $&offset_code7_ns"
   echo "skew_max_ns = $&skew_max_ns"
+  echo "step_min_ns = $&step_min_ns"
   let matched = $matched
   if matched >= 0
     echo "matched_code = $&matched"
