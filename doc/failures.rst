@@ -351,3 +351,33 @@ The first model bench (``signoff sim``, extracted core) reads a largest gap of
 delays yet, because no block bench measures them, and it takes the line's
 delays from the line's own bench, whose loads are not the XOR's. The
 model_agreement row stays open until both are in.
+
+
+7. Duty detector
+================
+
+7.1 Ripple charge in the resistor strings
+-----------------------------------------
+The first detector held its two drives at vdd while ``clear`` was high, and
+delayed the reset's release and the compare by a quarter period of
+``clk_out`` (about 8 ns) to meet the zero crossing of the integrator ripple.
+It still read +0.11 points at tt with 2 MOhm and 1 pF. Each string's own
+capacitance (about 60 fF) holds a ripple charge in phase with ``clk_out`` at
+the compare, which never reaches the capacitor, while at the release the
+string was empty. The drives now run through the reset, so each string holds
+the same ripple charge at both ends of the window. The offset fell to
+-0.03 points, the delay stages were removed, and the decision time fell from
+8.7 to 0.5 ns.
+
+7.2 Gain at slow_cold
+---------------------
+With 2 MOhm and 1 pF the integrator gave 2.45 mV per duty point at
+slow_cold, against 3 wanted. The wcs rhigh and its -2300 ppm/K at -40 C
+lengthen the time constant by about 45 %. With 1.5 MOhm and 0.8 pF the gain
+is 4.4 mV per point at slow_cold and 9.9 at fast_cold, at 1.6 to 3.0 uW.
+
+7.3 Comparisons in the detector bench
+-------------------------------------
+In ngspice ``let e = a > b`` does not give 0 or 1, so the first count of the
+detector bench reported all ten decisions wrong although each was right. The
+bench compares in ``if`` blocks.
