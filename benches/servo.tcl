@@ -17,6 +17,17 @@ set stop     3.6e-6
 set band_pct 0.3
 set cycles   4
 
+# With -residual the bench makes one shorter run with no offset, for the
+# model's parameters, and prints qd's level alone.
+set residual [expr {$argv eq "-residual"}]
+if {!$residual && $argv ne ""} {
+    puts stderr "servo.tcl: unknown arguments $argv"
+    exit 2
+}
+if {$residual} {
+    set stop 1.5e-6
+}
+
 if {[catch {::bench::corner} corner]} {
     puts stderr "servo.tcl: $corner"
     exit 1
@@ -27,10 +38,32 @@ set vdd    [dict get $corner vdd]
 # ------------------------------------------------------------------------------
 # Delay element, fixed channel and servo
 # ------------------------------------------------------------------------------
-proc servo_deck {corner sigma step_at stop step} {
+proc servo_deck {corner sigma step_at stop residual step} {
+    set runs {
+save v(qd) i(vserv)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata qd_plus.txt v(qd)
+let iserv = -i(vserv)
+meas tran iavg avg iserv from=@AT@ to=@STOP@
+echo "servo_current = $&iavg"
+
+alterparam sign = -1
+reset
+save v(qd)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata qd_minus.txt v(qd)}
+    if {$residual} {
+        set runs {
+alterparam sign = 0
+reset
+save v(qd)
+tran 0.1n @STOP@ 0 @STEP@
+wrdata qd_zero.txt v(qd)}
+    }
     return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
         @AT@ $step_at @AT_END@ [expr {$step_at + 1e-9}] @OFFSET@ [expr {4*$sigma}] \
-        @STOP@ $stop @STEP@ $step @DRIVE@ [::bench::square_drive] @START@ [::bench::servo_start]] {* duty servo against offset steps
+        @STOP@ $stop @STEP@ $step @DRIVE@ [::bench::square_drive] @START@ [::bench::servo_start] \
+        @RUNS@ [string map [list @STOP@ $stop @STEP@ $step @AT@ $step_at] $runs]] {* duty servo against offset steps
 .include @HEADER@
 .include @NETLIST@
 
@@ -48,28 +81,22 @@ Cqd    qd 0 5f
 XSERVO qd sq trip bias_dl vserv 0 dbl_servo
 
 @START@
-save v(qd) i(vserv)
-tran 0.1n @STOP@ 0 @STEP@
-wrdata qd_plus.txt v(qd)
-let iserv = -i(vserv)
-meas tran iavg avg iserv from=@AT@ to=@STOP@
-echo "servo_current = $&iavg"
-
-alterparam sign = -1
-reset
-save v(qd)
-tran 0.1n @STOP@ 0 @STEP@
-wrdata qd_minus.txt v(qd)
+@RUNS@
 .endc
 .end
 }]
 }
 
-if {[catch {::bench::run_stepped $corner servo [list servo_deck $corner $sigma $step_at $stop]} output]} {
+if {[catch {::bench::run_stepped $corner servo [list servo_deck $corner $sigma $step_at $stop $residual]} output]} {
     puts stderr "servo.tcl: $output"
     exit 1
 }
-if {[catch {::bench::echoed $output {servo_current}} values]} {
+if {$residual} {
+    set names qd_zero
+} else {
+    set names {qd_plus qd_minus}
+}
+if {!$residual && [catch {::bench::echoed $output {servo_current}} values]} {
     puts stderr "servo.tcl: $values"
     exit 1
 }
@@ -81,7 +108,7 @@ if {[catch {::bench::echoed $output {servo_current}} values]} {
 # itself senses it, so a qd stuck at a rail reads 0 or 100 %. Settling ends
 # with the last cycle, rising edge to rising edge, outside the band.
 set settle 0.0
-foreach name {qd_plus qd_minus} {
+foreach name $names {
     set wave [::measure::read_wave [file join [dict get $corner dir] $name.txt]]
     set t [dict get $wave t]
     set v [dict get $wave v]
@@ -116,5 +143,8 @@ foreach name {qd_plus qd_minus} {
     set settle [expr {max($settle, $last_bad - $step_at)}]
 }
 
+if {$residual} {
+    exit 0
+}
 ::bench::report settle_us [expr {$settle*1e6}]
 ::bench::report power_uw  [expr {[dict get $values servo_current]*$vdd*1e6}]

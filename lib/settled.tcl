@@ -391,15 +391,10 @@ proc ::settled::predicted {figures slope change} {
         xtop.xservo.inb [expr {[dict get $means xtop.xservo.inb] - $slope*$change}]]
 }
 
-# Returns the measured figures; the window is the last `cycles` input periods.
-proc ::settled::run {corner code amplitude cycles name} {
-    variable lead_cycles
+# The start segments. Returns the state that the main run starts from.
+proc ::settled::prepare {corner code amplitude name} {
     variable free_outputs
     set period $::bench::period
-    set start  [expr {$lead_cycles*$period}]
-    set stop   [expr {($lead_cycles + $cycles + 2)*$period}]
-    set to     [expr {$start + $cycles*$period}]
-    set dir    [dict get $corner dir]
     set supply [dict get $corner vdd]
     set two    [expr {2*$period}]
 
@@ -441,6 +436,19 @@ proc ::settled::run {corner code amplitude cycles name} {
         lassign [segment $corner $code $amplitude ${name}_start$pass [list ::settled::next_segment $state $two]] \
             segment figures
     }
+    return $state
+}
+
+# Returns the measured figures; the window is the last `cycles` input periods.
+proc ::settled::run {corner code amplitude cycles name} {
+    variable lead_cycles
+    set period $::bench::period
+    set start  [expr {$lead_cycles*$period}]
+    set stop   [expr {($lead_cycles + $cycles + 2)*$period}]
+    set to     [expr {$start + $cycles*$period}]
+    set dir    [dict get $corner dir]
+    set supply [dict get $corner vdd]
+    set state  [prepare $corner $code $amplitude $name]
 
     # Main run
     set measure [string map [list @START@ $start @TO@ $to] {
@@ -456,20 +464,25 @@ echo "supply_current = $&iavg"}]
     set output [::bench::run_stepped $corner $name $make_main]
     set values [::bench::echoed $output supply_current]
 
-    set wave [::measure::read_wave [file join $dir clk_out.txt]]
+    set figures [window [file join $dir clk_out.txt] $supply $start $cycles]
+    dict set figures power_uw [expr {[dict get $values supply_current]*$supply*1e6}]
+    return $figures
+}
 
-    # The window opens a quarter period before an output rising edge, so no
-    # edge sits on the boundary between two input periods.
+# Figures of clk_out over `cycles` input periods from the first rising edge
+# after `after`. The window opens a quarter period before that edge, so no
+# edge sits on the boundary between two input periods.
+proc ::settled::window {path supply after cycles} {
+    set period $::bench::period
+    set wave [::measure::read_wave $path]
     set edges [::measure::edges [dict get $wave t] [dict get $wave v] [expr {$supply/2}]]
     set first_rise ""
     foreach rise [dict get $edges rise] {
-        if {$rise > $start} { set first_rise $rise; break }
+        if {$rise > $after} { set first_rise $rise; break }
     }
     if {$first_rise eq ""} {
-        error "settled: clk_out has no rising edge after [format %.3g $start] s"
+        error "settled: clk_out has no rising edge after [format %.3g $after] s"
     }
     set start [expr {$first_rise - $period/4}]
-    set figures [::measure::clock_figures $wave $period $supply $start $cycles]
-    dict set figures power_uw [expr {[dict get $values supply_current]*$supply*1e6}]
-    return $figures
+    return [::measure::clock_figures $wave $period $supply $start $cycles]
 }

@@ -39,7 +39,7 @@ The core's area is 0.0221 mm², over the 0.02 mm² budget, mainly because the 14
 
 ### 1.1 Trim logic and model
 
-The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, clocked by `sq` with a clock-enable divider. It is the only logic in the macro, and it is idle while `auto` is low, when `dly` follows the static pins exactly. With `auto` high it searches `dly` from 1000 by successive approximation on one bit from the duty detector, `higher`, which it strobes after each settle window of 16 clock cycles. A last window dithers the code between the search's result and the next code, so the detector sees the mean of their duties and the code nearer 50 % is kept. Its ports are listed in the following table.
+The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, clocked by `sq`. It is idle while `auto` is low, when `dly` follows the static pins exactly. With `auto` high it searches `dly` from 1000 by successive approximation on one bit from the duty detector, `higher`. Each trial lasts 10 periods of `sq`: `clear` resets the detector through the period after the code change, the detector integrates over the next 8 periods (16 output cycles), and it decides as `strobe` falls. A last window dithers the code between the search's result and the next code, so the detector sees the mean of their duties and the code nearer 50 % is kept. `done` rises 50 periods (3.1 us) after the search starts. Its ports are listed in the following table.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -48,11 +48,21 @@ The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, cl
 | `auto` | in | 1 selects the controller's code over the pins |
 | `code_pins[3:0]` | in | static code |
 | `higher` | in | detector bit, 1 when the output duty is above 50 % |
-| `strobe` | out | one-cycle pulse that clocks the detector's comparator |
+| `clear` | out | resets the detector's integrators, high through the period after each code change and while idle |
+| `strobe` | out | one-period pulse, the detector decides as it falls |
 | `dly[3:0]` | out | code to the delay line |
 | `done` | out | the search has ended |
 
-The on-chip duty detector itself (the means of `clk_out` and its complement compared by a clocked comparator on transistors) is not built yet, so the macro's netlist does not contain the controller yet either.
+The duty detector `dbl_detect` (`cells/dbl_detect.spice`) is on transistors. A small inverter makes the complement of `clk_out`, and two equal inverters drive the true and complement waves into equal 1.5 MOhm rhigh strings and 0.8 pF cmim integrators (τ = 1.2 us). While `clear` is high both integrators are held at vdd, and the drives keep running so that each string holds the same ripple charge at both ends of the window. A StrongARM comparator, precharged while `strobe` is high, compares the two integrators as `strobe` falls, and an SR latch holds `higher`. The block figures from the `detector` bench (schematic) are given in the following table.
+
+| Corner | Offset | Gain | Power | Wrong decisions in 10 steps | Decision time |
+|---|---|---|---|---|---|
+| tt | −0.0004 points | 7.42 mV/point | 2.36 uW | 0 | 0.47 ns |
+| slow_hot | +0.026 points | 5.98 mV/point | 1.87 uW | 0 | 0.80 ns |
+| fast_cold | +0.002 points | 9.90 mV/point | 3.03 uW | 0 | 0.30 ns |
+| slow_cold | +0.001 points | 4.44 mV/point | 1.62 uW | 0 | 1.06 ns |
+
+The detector and the controller are not inside `dbl_top` yet. The `auto_trim` bench places them beside it, on `clk_out` and the code pins, because adding them to the macro's netlist would change the hash of the trim record and call for a fresh trim of every code row (`signoff/pending`).
 
 The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) places each edge of `sq`, `quad`, `qd`, the reference clock and `clk_out` by the operating equations of the design: the squarer's duty at its code, the triangle's crossings advanced by P and delayed by t_cmp for each edge, the servo's residual as an equal and opposite shift of the two crossings, the rising and falling delay of each line channel at its code, and the XOR's two delays. `make model-params` takes every parameter from the block benches at each corner and its code and writes `model/corners/`. The `model` bench does the same inside one run at its corner, runs the model at the corner's code, runs the whole circuit at the same corner and code, and prints the largest difference between the two over the 64 output cycles (`duty_gap_pts`). The XOR has no block bench yet, so its delays are zero in both.
 
