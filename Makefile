@@ -6,7 +6,7 @@ CONFIG   := signoff/doubler.toml
 CORNER   ?= tt
 TRIM_AT  := --at temp=27 --at vdd=1.2
 
-.PHONY: test unit doubler bench trim trim-crossings mismatch-trim auto-trim model-params drift lock clean
+.PHONY: test unit doubler bench trim trim-crossings mismatch-trim auto-trim model-params drift curves plots lock clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -90,6 +90,17 @@ model-params: layout
 # Uniform duty drift with the code held, from the block benches
 drift: layout
 	tclsh trim/drift.tcl
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# The recorded tables go to doc/data, and the pictures are drawn from them and
+# from the model's frequency sweep (model/sweep.txt).
+curves: layout
+	$(SIGNOFF) sim $(CONFIG) curves --corner tt
+
+plots:
+	tclsh doc/plots.tcl
 
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI

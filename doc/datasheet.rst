@@ -1,0 +1,647 @@
+======================================================
+radclockdoubler, 16 to 32 MHz clock doubler datasheet
+======================================================
+
+1. Description
+==============
+
+radclockdoubler is a hard macro on IHP SG13G2 that doubles a 16 MHz crystal
+sine to a 32 MHz square clock for a microcontroller core, using only the
+1.2 V sg13_lv devices and no PLL. The sine is AC-coupled into a self-biased
+inverter and squared by an adjustable Schmitt trigger. An rppd and cmim
+integrator turns the squared clock ``sq`` into a triangle whose mean-level
+crossings fall a quarter period after each edge, and a common-source
+amplifier with a fixed Schmitt comparator restores the quadrature clock. A
+transmission-gate XOR of the delayed reference and the quadrature clock
+``qd`` gives the doubled output.
+
+A slow duty servo holds ``qd`` at 50 % by moving the amplifier's bias, and a
+current-starved delay line in the reference path matches the quadrature
+path's own delay. Static pins trim each squarer threshold (3 bits each) and
+the delay line (4 bits). One code per part is found at 27 C and 1.2 V and
+held over supply and temperature.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+    clk_in ─┤C├─[ inverter ]─[ adjustable ]─ sq ─┬─[ delay line, trimmed channel ]───────────────────── ref ─┐
+    (sine)       ↑ replica     [  Schmitt   ]     │   dly[3:0], 1.5-unit pre-load                            [XOR]─[drv]─ clk_out
+                 bias          thr_hi, thr_lo     └─[R]─ tri ─┤C├─[CS amp]─[trip]─[Schmitt]─ quad ─[delay line, ─ qd ─┬┘
+                                                       ═╧═ C        ↑ bias_dl                   fixed channel]     │
+                                                                    └──── trip + correction ── [ duty servo ] ◄────┘
+
+2. Pins
+=======
+
+The pins of the macro (``dbl_top``) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``clk_in``
+     - in
+     - crystal sine, AC-coupled inside the macro
+   * - ``clk_out``
+     - out
+     - doubled clock, drives the core's next clock buffer
+   * - ``thr_hi0`` to ``thr_hi2``
+     - in
+     - static code of the squarer's upper threshold
+   * - ``thr_lo0`` to ``thr_lo2``
+     - in
+     - static code of the squarer's lower threshold
+   * - ``dly0`` to ``dly3``
+     - in
+     - static code of the reference delay line, a larger code giving a
+       longer delay and a lower output duty
+   * - ``vdd``
+     - supply
+     - 1.2 V nominal
+   * - ``vss``
+     - supply
+     - ground and substrate
+
+The trim controller ``dly_trim`` adds the pins in the following table. It is
+synthesised and routed on its own but is not yet part of the macro's
+netlist, because the duty detector that it reads is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``auto``
+     - in
+     - 1 selects the controller's code over ``dly0`` to ``dly3``; with 0 the
+       controller is idle and the static pins set the delay line exactly
+   * - ``reset_n``
+     - in
+     - asynchronous reset, active low
+   * - ``done``
+     - out
+     - asserted when the search has ended
+
+The duty detector (``dbl_detect``) compares the means of ``clk_out`` and its
+complement in a clocked comparator and gives the controller one bit, set
+when the output duty is above 50 %.
+
+3. Operating conditions
+=======================
+
+The conditions under which the characteristics of section 4 hold are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply ``vdd`` (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Junction temperature (C)
+     - −40
+     - 27
+     - 105
+   * - Input frequency, specified (MHz)
+     -
+     - 16
+     -
+   * - Input frequency, model sweep (MHz)
+     - 12
+     -
+     - 20
+   * - Input amplitude, sine (mVpp)
+     - 400
+     - 800
+     -
+   * - Source resistance (kOhm)
+     -
+     - 1
+     -
+   * - Load on ``clk_out``
+     -
+     - 50 fF and one sg13g2_buf_4 input
+     -
+
+The four corners of section 4 are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V,
+105 C, wcs passives), fast_cold (ff, 1.32 V, −40 C, bcs passives) and
+slow_cold (ss, 1.08 V, −40 C, wcs passives). Each process is trimmed at
+27 C and 1.2 V and its code is held at its corners.
+
+4. Electrical characteristics
+=============================
+
+4.1 Specification rows
+----------------------
+
+Every figure in the following table comes from ``signoff run`` in the CI
+run on a clean clone of commit 4ba0368. The delay element and the delay line
+were simulated from their extracted layouts (capacitance only) and the other
+leaves from their schematics with wire estimates, which is marked extracted.
+The codes are those of section 5. A dash marks a row that is judged at tt
+alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 11 11 11 11 10 11
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+     - slow_cold
+     - Source
+     - Status
+   * - doubling (cycles in 32 input periods)
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - extracted
+     - met
+   * - duty (%)
+     - 48 to 52
+     - 48.97 to 49.43
+     - 50.15 to 50.69
+     - 49.80 to 50.70
+     - 49.88 to 50.07
+     - extracted
+     - met
+   * - spur_f0 (dBc)
+     - ≤ −28
+     - −44.0
+     - −42.8
+     - −38.0
+     - −39.6
+     - extracted
+     - met
+   * - spur_4f0 (dBc)
+     - ≤ −23 (stretch −30)
+     - −31.9
+     - −37.8
+     - −41.9
+     - −58.8
+     - extracted
+     - met, stretch met
+   * - small_input_doubling, 400 mVpp
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - extracted
+     - met
+   * - small_input_duty, 400 mVpp (%)
+     - 45 to 55
+     - 48.99 to 49.41
+     - 50.16 to 50.66
+     - 49.72 to 50.79
+     - 49.88 to 50.07
+     - extracted
+     - met
+   * - untrimmed_duty_3sigma, 30 samples (points)
+     - ±6
+     - −4.31 to +2.23
+     - —
+     - —
+     - —
+     - extracted
+     - met
+   * - power (uW)
+     - ≤ 200 (stretch 80)
+     - 140.8
+     - —
+     - —
+     - —
+     - extracted
+     - met, stretch not met
+   * - trim_range_high, ``dly`` 0 (%)
+     - ≥ 60
+     - 68.42
+     - —
+     - —
+     - —
+     - extracted
+     - met
+   * - trim_range_low, ``dly`` 15 (%)
+     - ≤ 40
+     - 35.38
+     - —
+     - —
+     - —
+     - extracted
+     - met
+   * - squarer_stability (degrees)
+     - ≥ 60
+     - 99.7
+     - 101.7
+     - 98.9
+     - 101.0
+     - schematic
+     - met
+   * - amplifier_stability (degrees)
+     - ≥ 60
+     - 64.2
+     - 53.0
+     - 62.9
+     - 57.9
+     - extracted
+     - not met at slow_hot and slow_cold, best 64.2 at tt
+   * - startup (us)
+     - ≤ 5
+     - 5.49
+     - 5.50
+     - 5.48
+     - 5.50
+     - extracted
+     - not met, best 5.48 at fast_cold
+   * - model_agreement (points)
+     - ≤ 0.5
+     - 0.41
+     - 0.84
+     - 0.30
+     - 0.14
+     - model and extracted
+     - not met at slow_hot, best 0.14 at slow_cold
+   * - auto_trim (%)
+     - 48 to 52
+     - not run
+     - not run
+     - not run
+     - not run
+     -
+     - not met, no duty detector yet
+   * - logic_bench (failures)
+     - 0
+     - 0
+     - —
+     - —
+     - —
+     - model
+     - met
+   * - logic_reset (unknown outputs)
+     - 0
+     - 0
+     - —
+     - —
+     - —
+     - RTL
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     - —
+     - —
+     - —
+     - routed
+     - met
+   * - flow_setup_slack, slow and fast (ns)
+     - ≥ 0
+     - 35.59
+     - —
+     - —
+     - —
+     - routed
+     - met
+   * - flow_hold_slack, slow and fast (ns)
+     - ≥ 0
+     - 0.114
+     - —
+     - —
+     - —
+     - routed
+     - met
+
+The untrimmed figure is the mean minus and plus 3 sigma of the worst cycle's
+duty error over 30 fixed-seed mismatch samples. The model_agreement figure is
+the largest difference between the model's and the circuit's duty over 64
+output cycles at the corner's code. The logic rows come from the trim
+controller alone, its bench running around the model at each corner's
+parameters.
+
+The project's own rows on the duty servo, from the same run, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 11 11 11 11 10 11
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+     - slow_cold
+     - Source
+     - Status
+   * - servo_residual, ``qd`` after ±4 sigma steps (%)
+     - 49.7 to 50.3
+     - 49.70 to 49.85
+     - 49.35 to 50.05
+     - 49.54 to 49.57
+     - 49.76 to 50.09
+     - extracted
+     - not met at slow_hot
+   * - servo_settling (us)
+     - ≤ 3.4
+     - 3.19
+     - 3.45
+     - 3.44
+     - 2.90
+     - extracted
+     - not met at slow_hot and fast_cold
+   * - servo_power (uW)
+     - ≤ 10
+     - 4.28
+     - —
+     - —
+     - —
+     - extracted
+     - met
+   * - no_input, edges in 10 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - untrimmed_alternation, 30 samples (points)
+     - ≤ 3
+     - up to 1.55
+     - —
+     - —
+     - —
+     - extracted
+     - met
+
+4.2 Spectrum
+------------
+
+The output spectrum at tt is shown in the figure below, as the level of each
+harmonic of the 16 MHz input relative to the 32 MHz line over 32 input
+periods. It comes from the ``curves`` run (``make curves``) at tt, code
+1/1/8, on the cells as of commit dbde0a4 with the core extracted. Its f0 and
+4f0 lines (−44.0 and −31.9 dBc) agree with the CI figures of section 4.1.
+
+.. figure:: spectrum.png
+
+   Harmonic levels of ``clk_out`` at tt (extracted core, ``curves`` run).
+
+4.3 Duty against input frequency
+--------------------------------
+
+The output duty between 12 and 20 MHz at every corner is carried by the
+model, with transistor points at 12 and 20 MHz. This curve
+(``duty_by_frequency.png``) is drawn by ``make plots`` from the model's
+sweep, which has not been recorded yet, so it is not shown.
+
+4.4 Start-up
+------------
+
+The duty of each ``clk_out`` cycle and of each ``qd`` cycle after a 1 us
+supply ramp at tt, with the crystal already running, is shown in the figure
+below. It comes from the ``curves`` run at tt with the core extracted. An
+output cycle counts as doubled when its period is within 10 % of 31.25 ns.
+
+The doubler does not start. ``qd`` toggles from 0.35 to 0.58 us after the
+ramp and then stops, and ``clk_out`` carries the undoubled 16 MHz reference,
+near 50 % duty, to the end of the run. This is why the startup row of
+section 4.1 is not met at any corner (see the design failures, section 5.5).
+
+.. figure:: startup.png
+
+   Duty per cycle after the supply ramp at tt (extracted core, ``curves`` run).
+
+5. Trim
+=======
+
+5.1 Procedure
+-------------
+
+``make trim`` searches the code of each process at 27 C and 1.2 V on the
+whole circuit with the core extracted. The squarer's ``thr_hi`` and
+``thr_lo`` are chosen first, for the least difference between odd and even
+output periods, starting from the squarer bench's choice. ``dly`` is then
+bisected on the mean output duty, which falls monotonically with the code,
+and the two neighbours of the result are checked. A code whose 16-cycle
+window does not settle is refused as unusable. The record holds a hash of the
+cell netlists, and a test fails when the netlists no longer match it.
+
+5.2 Codes
+---------
+
+The recorded codes are given in the following table. The sq duty is the
+squarer bench's figure at the chosen thresholds, and the output duty and
+the period alternation are the whole circuit's over 16 input periods at the
+trim condition (schematic leaves and extracted core, as in section 4.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 8 14 14 22
+
+   * - Process and passives
+     - ``thr_hi``
+     - ``thr_lo``
+     - ``dly``
+     - sq duty (%)
+     - Output duty (%)
+     - Period alternation (points)
+   * - tt, typical
+     - 1
+     - 1
+     - 8
+     - 49.988
+     - 49.202
+     - 0.434
+   * - ss, wcs (slow_hot, slow_cold)
+     - 3
+     - 3
+     - 8
+     - 49.997
+     - 48.815
+     - 0.214
+   * - ff, bcs (fast_cold)
+     - 5
+     - 5
+     - 7
+     - 50.011
+     - 51.000
+     - 0.219
+   * - ss, bcs (crossing)
+     - 2
+     - 2
+     - 8
+     - 50.016
+     - 49.280
+     - 0.054
+   * - ff, wcs (crossing)
+     - 6
+     - 6
+     - 8
+     - 49.993
+     - 49.841
+     - 0.029
+
+The output duty against ``dly`` at tt is shown in the figure below, with the
+squarer at 1/1. The model's line comes from the model at the block
+parameters of tt, run at every code over 32 input periods. The transistor
+points at codes 0, 4, 8, 12 and 15 come from the ``curves`` run with the
+core extracted, over 32 input periods at code 8 and 16 at the others, and
+show the mean and the range of the cycles. The transistors' duty at codes 0
+and 15 (68.42 and 35.38 %) equals the trim_range figures of section 4.1. The
+model's mean duty is below the transistors' by 0.08 points at code 0, and the
+gap grows with the code to 0.49 points at code 15.
+
+.. figure:: duty_by_code.png
+
+   Output duty against ``dly`` at tt (model, and extracted core from the
+   ``curves`` run).
+
+5.3 Crossings and mismatch
+--------------------------
+
+The whole doubler was also run, outside CI, at the crossings of the
+specification's ranges with each process's code (``make trim-crossings`` on
+the cells as of commit bf421cc, core extracted). The results are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 20 12 11 11
+
+   * - Crossing
+     - Code
+     - Duty (%)
+     - Alternation (points)
+     - spur_f0 (dBc)
+     - spur_4f0 (dBc)
+   * - slow_cold (ss, 1.08 V, −40 C, wcs)
+     - 3/3/8
+     - 49.88 to 50.07
+     - 0.06
+     - −39.6
+     - −58.8
+   * - fast_hot_low (ff, 1.08 V, 105 C, bcs)
+     - 5/5/7
+     - 51.31 to 52.73
+     - 1.32
+     - −33.4
+     - −24.0
+   * - slow_bcs (ss, 1.08 V, 105 C, bcs)
+     - 2/2/8
+     - 50.39 to 50.85
+     - 0.39
+     - −44.1
+     - −34.4
+   * - fast_wcs (ff, 1.32 V, −40 C, wcs)
+     - 6/6/8
+     - 48.87 to 50.04
+     - 0.98
+     - −36.2
+     - −35.2
+
+The duty window is not met at fast_hot_low, where the ff part's line slows
+more than its comparator with the code held. Of ten fixed-seed mismatch
+samples at tt, each trimmed by the same search (``make mismatch-trim``), nine
+meet 48 to 52 % in every cycle and −28 dBc at f0. Sample 5 reaches 47.99 %
+and does not meet the duty window.
+
+6. Noise of the output edge
+===========================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter of the quadrature edge is an estimate from
+``.noise``. The ``edge_noise`` bench holds a copy of the delay element with
+its input at the mean of ``sq``, which puts the gate at the replica's trip
+point and both gain stages at their own, as at the triangle's crossing. The
+noise at the comparator's decision node is integrated from 100 kHz, below the
+servo's crossover, to 10 GHz and divided by the gain from the triangle at
+16 MHz. The result is divided by the triangle's slope at the crossing, which
+the same bench measures in a transient with the delay element bench's drive
+and load. The bench also checks that the rppd model makes noise. One
+integrator segment into 1 pF gives 0.998 of kT/C, and the bench prints no
+jitter figure when that ratio is under 0.8.
+
+The figures at tt with the delay element and the delay line extracted, from
+``signoff sim`` of ``edge_noise`` on the cells as of commit dbde0a4, are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Source
+   * - Gain from the triangle to the decision node at 16 MHz
+     - 614
+     - extracted
+   * - Triangle slope at the crossing (mV/ns)
+     - 2.86
+     - extracted
+   * - Input-referred noise, 100 kHz to 10 GHz (uV rms)
+     - 111.9
+     - extracted
+   * - Edge jitter of ``quad``, estimate (ps rms)
+     - 39.1
+     - extracted
+
+The jitter is 0.13 points of the 31.25 ns output period for each ``quad``
+edge. The estimate covers the integrator, the coupling network, the
+amplifier and the comparator. It leaves out the squarer, the delay line and the XOR, and
+noise below 100 kHz, which the servo tracks.
+
+7. Layout and area
+==================
+
+The core (``dbl_delay`` and ``dbl_line``) is drawn by Magic Tcl scripts from
+the kit's device generators and simulated after extraction. Both cells have
+zero DRC errors and match their schematics in LVS in the CI run of commit
+4ba0368. Their sizes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 20 34
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Matching
+   * - ``dbl_delay``
+     - 152.6 × 93.7
+     - 14,300
+     - integrator and coupling cmim units in one common-centroid array with a
+       ring of 14 dummies, rppd strings of equal segments with end dummies
+   * - ``dbl_line``
+     - 100.8 × 77.8
+     - 7,849.4
+     - channels interleaved stage by stage around the shared bias, cmim loads
+       of both channels in one array with dummies
+
+The core's area is 0.0221 mm², over the 0.02 mm² budget, mainly because the
+147 um segments of the 600 kOhm bias string set the delay element's width.
+The squarer, the Schmitt trigger, the servo and the XOR are not drawn yet.
+The drawn cells are shown in the figures below.
+
+.. figure:: dbl_delay.png
+
+   Delay element ``dbl_delay`` as drawn.
+
+.. figure:: dbl_line_layout.png
+
+   Delay line ``dbl_line`` as drawn.

@@ -235,6 +235,7 @@ The design targets outside CI are listed in the following table.
 | `make mismatch-trim` | the first ten fixed-seed mismatch samples at tt, each trimmed by the same search and run at its own code, written to `trim/mismatch_trim.csv` |
 | `make model-params` | the block benches at each corner and its code, written as the model's parameters to `model/corners/` |
 | `make model-build` | the model and its testbench, compiled with Icarus |
+| `make curves`, `make plots` | the datasheet's recorded tables at tt, written to `doc/data/`, and the curves drawn from them and the model's sweep into `doc/` (`doc/datasheet.rst`) |
 | `make bench BENCH=delay_line` | one bench at typical (`CORNER=` picks another) |
 | `make layout`, `make rules` | the drawn core, and the rule script on it |
 
