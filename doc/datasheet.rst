@@ -67,8 +67,9 @@ The pins of the macro (``dbl_top``) are listed in the following table.
      - ground and substrate
 
 The trim controller ``dly_trim`` adds the pins in the following table. It is
-synthesised and routed on its own but is not yet part of the macro's
-netlist, because the duty detector that it reads is not built.
+synthesised and routed on its own, and it runs with the duty detector beside
+the macro in the auto-trim testbench, but neither is part of the macro's
+netlist yet.
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +89,42 @@ netlist, because the duty detector that it reads is not built.
      - out
      - asserted when the search has ended
 
-The duty detector (``dbl_detect``) compares the means of ``clk_out`` and its
-complement in a clocked comparator and gives the controller one bit, set
-when the output duty is above 50 %.
+The duty detector (``dbl_detect``) integrates ``clk_out`` and its complement
+through equal 1.5 MOhm rhigh strings onto equal 0.8 pF cmim capacitors over
+8 periods of ``sq``, compares the two in a StrongARM comparator as the
+controller's ``strobe`` falls, and gives the controller one bit, set when
+the output duty is above 50 %. Its figures from the ``detector`` bench
+(schematic) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Offset (points)
+     - Gain (mV/point)
+     - Power (uW)
+     - Decision time (ns)
+   * - tt
+     - −0.0004
+     - 7.42
+     - 2.36
+     - 0.47
+   * - slow_hot
+     - +0.026
+     - 5.98
+     - 1.87
+     - 0.80
+   * - fast_cold
+     - +0.002
+     - 9.90
+     - 3.03
+     - 0.30
+   * - slow_cold
+     - +0.001
+     - 4.44
+     - 1.62
+     - 1.06
 
 3. Operating conditions
 =======================
@@ -279,12 +313,12 @@ alone.
      - not met at slow_hot, best 0.14 at slow_cold
    * - auto_trim (%)
      - 48 to 52
-     - not run
-     - not run
-     - not run
-     - not run
-     -
-     - not met, no duty detector yet
+     - 49.06 to 49.40
+     - 50.26 to 50.67
+     - 49.86 to 50.72
+     - 49.98 to 50.01
+     - extracted, detector schematic
+     - met outside CI (``make auto-trim``), not judged by CI
    * - logic_bench (failures)
      - 0
      - 0
@@ -325,6 +359,15 @@ alone.
      - —
      - routed
      - met
+
+The auto_trim figures are not from the CI run. They come from
+``make auto-trim`` on commit 3eaa288 (``trim/auto_trim.txt``), where the
+whole doubler runs with the duty detector on transistors and the controller
+in Icarus from reset to ``done`` and 32 input cycles after it. The search
+ends on the static code of every corner (8, 8, 7 and 8) and ``done`` rises
+3.13 us after reset. One such run takes about 12 CPU minutes, because the
+XSPICE bridges slow every time point of the whole circuit, so CI does not run
+it and the row stays on the pending list.
 
 The untrimmed figure is the mean minus and plus 3 sigma of the worst cycle's
 duty error over 30 fixed-seed mismatch samples. The model_agreement figure is
@@ -441,6 +484,13 @@ bisected on the mean output duty, which falls monotonically with the code,
 and the two neighbours of the result are checked. A code whose 16-cycle
 window does not settle is refused as unusable. The record holds a hash of the
 cell netlists, and a test fails when the netlists no longer match it.
+
+With ``auto`` high the controller finds ``dly`` on the part itself. It starts
+at code 8 and decides one bit every 10 periods of ``sq``, each on the
+detector's comparison of the output duty with 50 % over 8 periods, then
+alternates between the result and the next code for one more window and
+keeps the one nearer 50 %. ``done`` rises 50 periods (3.1 us at 16 MHz)
+after reset. The squarer's codes stay on their pins.
 
 5.2 Codes
 ---------
