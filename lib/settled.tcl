@@ -293,7 +293,6 @@ proc ::settled::last_period {time wave} {
 # Figures of a segment: each needed node's last value and mean, the duty
 # error of qd against its complement and the gate's swing.
 proc ::settled::figures {segment supply} {
-    variable starts
     set time  [dict get $segment time]
     set waves [dict get $segment waves]
     set means [dict create]
