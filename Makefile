@@ -6,7 +6,7 @@ CONFIG   := signoff/doubler.toml
 CORNER   ?= tt
 TRIM_AT  := --at temp=27 --at vdd=1.2
 
-.PHONY: test unit doubler bench trim trim-crossings mismatch-trim model-params drift lock clean
+.PHONY: test unit doubler bench trim trim-crossings mismatch-trim model-params sweep drift lock clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -86,6 +86,13 @@ model-params: layout
 	    cp build/signoff/doubler.sim.model_params/spec/model_params/$$corner/model_params.txt \
 	        model/corners/$$corner.txt || exit 1; \
 	done
+
+# Model over 12 to 20 MHz at every corner's held code, with the whole
+# circuit at both ends of the range at tt
+sweep: layout
+	$(SIGNOFF) sim $(CONFIG) doubler_12 --corner tt
+	$(SIGNOFF) sim $(CONFIG) doubler_20 --corner tt
+	tclsh model/sweep.tcl
 
 # Uniform duty drift with the code held, from the block benches
 drift: layout

@@ -8,6 +8,13 @@ set amplitude 0.8
 foreach {option value} $argv {
     switch -- $option {
         -amplitude { set amplitude $value }
+        -frequency {
+            if {![string is double -strict $value] || $value <= 0} {
+                puts stderr "doubler.tcl: -frequency takes the input frequency in MHz, not '$value'"
+                exit 2
+            }
+            set ::bench::period [expr {1e-6/$value}]
+        }
         default    { puts stderr "doubler.tcl: unknown option $option"; exit 2 }
     }
 }

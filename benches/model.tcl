@@ -32,7 +32,8 @@ if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
 
 set plusargs {}
 foreach name {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns fixed_rise_ns
-              fixed_fall_ns servo_duty_pct xor_rise_ns xor_fall_ns} {
+              fixed_fall_ns servo_duty_pct xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns
+              xor_qd_fall_ns} {
     lappend plusargs +$name=[dict get $parameters $name]
 }
 lappend plusargs +line_rise_ns=[lindex [dict get $parameters line_rise_ns] $dly] \
@@ -45,7 +46,7 @@ if {[catch {exec vvp -n $binary {*}$plusargs} output]} {
 # The model starts with quad and qd low, so its first input period is left out.
 set matches [regexp -all -inline -line {^duty_pct = (\S+)$} $output]
 set model_duties [lmap {line value} $matches {set value}]
-if {[llength $model_duties] < 2*$cycles} {
+if {[llength $model_duties] < 2*$cycles + 3} {
     stop "the model gave [llength $model_duties] output cycles"
 }
 set model_duties [lrange $model_duties 2 end]

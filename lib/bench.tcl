@@ -105,18 +105,20 @@ proc ::bench::code_sources {code} {
 # its own supply.
 proc ::bench::top_deck {corner title amplitude body {supply "Vdd  vdd  0 {vdd}"}} {
     variable root
+    variable period
     set stdcell [file join [env_value PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     return [string map [list \
         @TITLE@ $title @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
         @TOP@ [file join $root cells dbl_top.spice] @STDCELL@ $stdcell \
-        @AMPLITUDE@ $amplitude @SUPPLY@ $supply @BODY@ $body] {* @TITLE@
+        @AMPLITUDE@ $amplitude @FREQ@ [format %.10g [expr {1.0/$period}]] \
+        @SUPPLY@ $supply @BODY@ $body] {* @TITLE@
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
 .include @STDCELL@
 
 .param amplitude=@AMPLITUDE@
-.param freq=16meg
+.param freq=@FREQ@
 
 @SUPPLY@
 Vbuf vbuf 0 {vdd}

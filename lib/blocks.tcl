@@ -27,7 +27,7 @@ proc ::blocks::figures {corner bench names} {
 # Model parameters
 # ------------------------------------------------------------------------------
 # The model's parameters at the corner and code, from the squarer, delay
-# element, delay line and servo benches. Returns a dict of the scalars and the
+# element, delay line, XOR and servo benches. Returns a dict of the scalars and the
 # line's per-code delays as lists.
 proc ::blocks::model_parameters {corner code} {
     set thr_hi [dict get $code thr_hi]
@@ -46,6 +46,7 @@ proc ::blocks::model_parameters {corner code} {
     set squarer [figures $corner squarer $names]
     set element [figures $corner delay_element {tcmp_rise_ns tcmp_fall_ns advance_ns}]
     set line    [figures $corner delay_line $line_names]
+    set xor     [figures $corner xor {xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns xor_qd_fall_ns}]
 
     # The servo's residual is the mean of qd after its two offset steps.
     set script [file join $::bench::root benches servo.tcl]
@@ -73,8 +74,10 @@ proc ::blocks::model_parameters {corner code} {
         fixed_rise_ns   [dict get $line fixed_rise_ns] \
         fixed_fall_ns   [dict get $line fixed_fall_ns] \
         servo_duty_pct  [expr {([lindex $residuals 1] + [lindex $residuals 3])/2.0}] \
-        xor_rise_ns     0.0 \
-        xor_fall_ns     0.0 \
+        xor_ref_rise_ns [dict get $xor xor_ref_rise_ns] \
+        xor_ref_fall_ns [dict get $xor xor_ref_fall_ns] \
+        xor_qd_rise_ns  [dict get $xor xor_qd_rise_ns] \
+        xor_qd_fall_ns  [dict get $xor xor_qd_fall_ns] \
         line_rise_ns    $rises \
         line_fall_ns    $falls]
 }

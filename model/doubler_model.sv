@@ -17,8 +17,10 @@ module doubler_model (
     input  real  servo_duty_pct,
     input  real  line_rise_ns,
     input  real  line_fall_ns,
-    input  real  xor_rise_ns,
-    input  real  xor_fall_ns
+    input  real  xor_ref_rise_ns,
+    input  real  xor_ref_fall_ns,
+    input  real  xor_qd_rise_ns,
+    input  real  xor_qd_fall_ns
 );
 
     localparam real femtoseconds_per_ns = 1.0e6;
@@ -84,8 +86,12 @@ module doubler_model (
     always @(negedge sq) ref_out <= #(line_fall_ns * femtoseconds_per_ns) 1'b0;
 
     // XOR and driver
-    always @(ref_out) clk_out <= #(xor_rise_ns * femtoseconds_per_ns) 1'b1;
-    always @(qd)      clk_out <= #(xor_fall_ns * femtoseconds_per_ns) 1'b0;
+    // Every ref edge raises clk_out and every qd edge lowers it. Each input
+    // edge takes its own path through the gates, hence four delays.
+    always @(posedge ref_out) clk_out <= #(xor_ref_rise_ns * femtoseconds_per_ns) 1'b1;
+    always @(negedge ref_out) clk_out <= #(xor_ref_fall_ns * femtoseconds_per_ns) 1'b1;
+    always @(posedge qd)      clk_out <= #(xor_qd_rise_ns  * femtoseconds_per_ns) 1'b0;
+    always @(negedge qd)      clk_out <= #(xor_qd_fall_ns  * femtoseconds_per_ns) 1'b0;
 
     // -------------------------------------------------------------------------
     // Causality
@@ -99,7 +105,8 @@ module doubler_model (
             $fatal(1, "doubler_model: quad edge precedes its sq edge (%f and %f ns)",
                    quad_rise_ns, quad_fall_ns);
         if (fixed_rise_ns < 0.0 || fixed_fall_ns < 0.0 || line_rise_ns < 0.0
-                || line_fall_ns < 0.0 || xor_rise_ns < 0.0 || xor_fall_ns < 0.0)
+                || line_fall_ns < 0.0 || xor_ref_rise_ns < 0.0 || xor_ref_fall_ns < 0.0
+                || xor_qd_rise_ns < 0.0 || xor_qd_fall_ns < 0.0)
             $fatal(1, "doubler_model: a channel or XOR delay is negative");
     end
 

@@ -17,8 +17,10 @@ module doubler_model_tb;
     real    servo_duty_pct;
     real    line_rise_ns;
     real    line_fall_ns;
-    real    xor_rise_ns;
-    real    xor_fall_ns;
+    real    xor_ref_rise_ns;
+    real    xor_ref_fall_ns;
+    real    xor_qd_rise_ns;
+    real    xor_qd_fall_ns;
     integer cycles;
 
     logic clk_in = 1'b0;
@@ -51,8 +53,10 @@ module doubler_model_tb;
         servo_duty_pct  = required_real("servo_duty_pct");
         line_rise_ns    = required_real("line_rise_ns");
         line_fall_ns    = required_real("line_fall_ns");
-        xor_rise_ns     = required_real("xor_rise_ns");
-        xor_fall_ns     = required_real("xor_fall_ns");
+        xor_ref_rise_ns = required_real("xor_ref_rise_ns");
+        xor_ref_fall_ns = required_real("xor_ref_fall_ns");
+        xor_qd_rise_ns  = required_real("xor_qd_rise_ns");
+        xor_qd_fall_ns  = required_real("xor_qd_fall_ns");
         if (!$value$plusargs("cycles=%d", cycles))
             missing = {missing, " +cycles"};
 

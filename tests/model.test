@@ -28,8 +28,10 @@ set ideal {
     servo_duty_pct   50.0
     line_rise_ns     6.3
     line_fall_ns     6.3
-    xor_rise_ns      0.2
-    xor_fall_ns      0.2
+    xor_ref_rise_ns  0.2
+    xor_ref_fall_ns  0.2
+    xor_qd_rise_ns   0.2
+    xor_qd_fall_ns   0.2
     cycles           2
 }
 
@@ -82,8 +84,8 @@ test model-1.2 {two output cycles for each input period} -body {
 } -result {0 6 {{cycles_out = 6}}}
 
 test model-1.3 {a missing plusarg fails the run and is named} -body {
-    run_model [dict remove $ideal xor_fall_ns]
-} -match glob -result {1 {*missing plusargs: +xor_fall_ns*}}
+    run_model [dict remove $ideal xor_qd_fall_ns]
+} -match glob -result {1 {*missing plusargs: +xor_qd_fall_ns*}}
 
 test model-1.4 {a missing cycle count fails the run} -body {
     lindex [run_model [dict remove $ideal cycles]] 0
@@ -130,15 +132,28 @@ test model-3.3 {a 51 % squarer with an excess delay alternates the duty} -body {
 # ------------------------------------------------------------------------------
 # XOR and driver
 # ------------------------------------------------------------------------------
-# Each cycle rises xor_rise after its ref edge and falls xor_fall after its qd
-# edge, so the duty moves by (xor_fall - xor_rise) / (T/2).
-test model-4.1 {a falling edge 0.3125 ns slower raises every cycle one point} -body {
-    duties {xor_fall_ns 0.5125}
+# Each cycle rises after its ref edge and falls after its qd edge, so equal
+# changes to both edges of one input move the duty by the change over T/2.
+test model-4.1 {qd edges 0.3125 ns slower raise every cycle one point} -body {
+    duties {xor_qd_rise_ns 0.5125 xor_qd_fall_ns 0.5125}
 } -result {51.0000 51.0000 51.0000 51.0000}
 
-test model-4.2 {a rising edge 0.3125 ns slower lowers every cycle one point} -body {
-    duties {xor_rise_ns 0.5125}
+test model-4.2 {ref edges 0.3125 ns slower lower every cycle one point} -body {
+    duties {xor_ref_rise_ns 0.5125 xor_ref_fall_ns 0.5125}
 } -result {49.0000 49.0000 49.0000 49.0000}
+
+# A slow falling qd edge lengthens only the cycles that the falling edge of
+# ref opens, which come second.
+test model-4.3 {a falling qd edge 0.3125 ns slower raises alternate cycles} -body {
+    duties {xor_qd_fall_ns 0.5125}
+} -result {50.0000 51.0000 50.0000 51.0000}
+
+# A slow falling ref edge lengthens the first cycle to 31.5625 ns and
+# shortens the second to 30.9375 ns, and the second loses 0.3125 ns of its
+# high time: 15.625 / 31.5625 is 49.5050 % and 15.3125 / 30.9375 is 49.4949 %.
+test model-4.4 {a falling ref edge 0.3125 ns slower moves both cycles} -body {
+    duties {xor_ref_fall_ns 0.5125}
+} -result {49.5050 49.4949 49.5050 49.4949}
 
 # ------------------------------------------------------------------------------
 # Duty servo

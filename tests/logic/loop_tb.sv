@@ -30,19 +30,21 @@ module loop_tb;
     real fixed_rise_ns;
     real fixed_fall_ns;
     real servo_duty_pct;
-    real xor_rise_ns;
-    real xor_fall_ns;
+    real xor_ref_rise_ns;
+    real xor_ref_fall_ns;
+    real xor_qd_rise_ns;
+    real xor_qd_fall_ns;
     int  static_code;
 
     real line_rise_table [16];
     real line_fall_table [16];
 
-    localparam int SCALARS = 11;
+    localparam int SCALARS = 13;
 
     string scalar_names [SCALARS] = '{
         "period_ns", "sq_duty_pct", "advance_ns", "compare_rise_ns", "compare_fall_ns",
-        "fixed_rise_ns", "fixed_fall_ns", "servo_duty_pct", "xor_rise_ns", "xor_fall_ns",
-        "code"
+        "fixed_rise_ns", "fixed_fall_ns", "servo_duty_pct", "xor_ref_rise_ns", "xor_ref_fall_ns",
+        "xor_qd_rise_ns", "xor_qd_fall_ns", "code"
     };
 
     function automatic int scalar_index(input string name);
@@ -161,9 +163,11 @@ module loop_tb;
         fixed_rise_ns   = scalars[5];
         fixed_fall_ns   = scalars[6];
         servo_duty_pct  = scalars[7];
-        xor_rise_ns     = scalars[8];
-        xor_fall_ns     = scalars[9];
-        static_code     = int'(scalars[10]);
+        xor_ref_rise_ns = scalars[8];
+        xor_ref_fall_ns = scalars[9];
+        xor_qd_rise_ns  = scalars[10];
+        xor_qd_fall_ns  = scalars[11];
+        static_code     = int'(scalars[12]);
 
         if (period_ns <= 0.0)
             $fatal(1, "loop_tb: %s has period_ns %f, not positive", corner, period_ns);

@@ -54,7 +54,7 @@ The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, cl
 
 The on-chip duty detector itself (the means of `clk_out` and its complement compared by a clocked comparator on transistors) is not built yet, so the macro's netlist does not contain the controller yet either.
 
-The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) places each edge of `sq`, `quad`, `qd`, the reference clock and `clk_out` by the operating equations of the design: the squarer's duty at its code, the triangle's crossings advanced by P and delayed by t_cmp for each edge, the servo's residual as an equal and opposite shift of the two crossings, the rising and falling delay of each line channel at its code, and the XOR's two delays. `make model-params` takes every parameter from the block benches at each corner and its code and writes `model/corners/`. The `model` bench does the same inside one run at its corner, runs the model at the corner's code, runs the whole circuit at the same corner and code, and prints the largest difference between the two over the 64 output cycles (`duty_gap_pts`). The XOR has no block bench yet, so its delays are zero in both.
+The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) places each edge of `sq`, `quad`, `qd`, the reference clock and `clk_out` by the operating equations of the design: the squarer's duty at its code, the triangle's crossings advanced by P and delayed by t_cmp for each edge, the servo's residual as an equal and opposite shift of the two crossings, the rising and falling delay of each line channel at its code, and the XOR and driver's delay from each edge of each input (a `ref` edge raises `clk_out` and a `qd` edge lowers it, each through its own gates). `make model-params` takes every parameter from the block benches at each corner and its code and writes `model/corners/`. The `model` bench does the same inside one run at its corner, runs the model at the corner's code, runs the whole circuit at the same corner and code, and prints the largest difference between the two over the 64 output cycles (`duty_gap_pts`). The XOR's four delays come from its own block bench (`xor`), which drives both inputs through copies of the line's output buffer and loads the driver with 50 fF and one sg13g2_buf_4.
 
 ## 2. Results
 
@@ -225,6 +225,7 @@ The design targets outside CI are listed in the following table.
 | `make mismatch-trim` | the first ten fixed-seed mismatch samples at tt, each trimmed by the same search and run at its own code, written to `trim/mismatch_trim.csv` |
 | `make model-params` | the block benches at each corner and its code, written as the model's parameters to `model/corners/` |
 | `make model-build` | the model and its testbench, compiled with Icarus |
+| `make sweep` | the whole doubler at 12 and 20 MHz at tt, then the model from 12 to 20 MHz at every corner's held code, written to `model/sweep.txt` |
 | `make bench BENCH=delay_line` | one bench at typical (`CORNER=` picks another) |
 | `make layout`, `make rules` | the drawn core, and the rule script on it |
 
