@@ -7,17 +7,28 @@ package require bench
 namespace eval ::blocks {}
 
 # A plain deck from benches/, with its cell includes replaced by the corner's
-# header and netlist, run in the corner's folder. Returns the named figures.
-proc ::blocks::figures {corner bench names} {
+# header and netlist, run in the corner's folder. Each key of `swaps` is a
+# whole line of the deck, replaced by its value. Returns the named figures.
+proc ::blocks::figures {corner bench names {swaps {}}} {
     set handle [open [file join $::bench::root benches $bench.sp] r]
     set lines [split [read $handle] \n]
     close $handle
 
     set deck [list [lindex $lines 0] ".include [dict get $corner header]" \
                   ".include [dict get $corner netlist]"]
+    set swapped {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.include\s+cells/} $line]} continue
+        if {[dict exists $swaps $line]} {
+            lappend swapped $line
+            set line [dict get $swaps $line]
+        }
         lappend deck $line
+    }
+    dict for {line value} $swaps {
+        if {$line ni $swapped} {
+            error "blocks: $bench.sp has no line '$line' to replace"
+        }
     }
     set output [::bench::run_deck $corner $bench [join $deck \n]]
     return [::bench::echoed $output $names]
@@ -45,7 +56,17 @@ proc ::blocks::model_parameters {corner code} {
     }
     set squarer [figures $corner squarer $names]
     set element [figures $corner delay_element {tcmp_rise_ns tcmp_fall_ns advance_ns}]
-    set line    [figures $corner delay_line $line_names]
+    # Both channels drive the XOR, and qd also drives its wires and the
+    # servo's input inverter, where the line's own bench has 5 fF. The load
+    # slowed the fixed channel by 0.12 ns and the trimmed one by 0.06 ns at
+    # slow_hot, 0.2 points of duty.
+    set line [figures $corner delay_line $line_names [dict create \
+        {Cref  ref_out  0 5f} {XXORLOAD ref_out quad_out xor_out vdd 0 dbl_xor
+Cxor_out xor_out  0 50f
+Cref     ref_out  0 5f} \
+        {Cquad quad_out 0 5f} {Cquad    quad_out 0 10f
+XMNSERVO servo_inb quad_out 0   0   sg13_lv_nmos w=0.3u l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u
+XMPSERVO servo_inb quad_out vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41p pd=3.08u ps=3.08u}]]
     set xor     [figures $corner xor {xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns xor_qd_fall_ns}]
 
     # The servo's residual is the mean of qd after its two offset steps.

@@ -199,11 +199,43 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 | `servo` | 174 s | 60 s |
 | `no_input` | 87 s | 60 s |
 | `delay_element`, `delay_line` | 20 and 22 s | 30 s |
-| `model`, block benches, servo, model and one 32-cycle run | 361 s at slow_hot, 392 s at tt (shared) | |
+| `model`, block benches, servo, model and one 32-cycle run | 512 s at tt, 469 to 484 s at slow_hot, 547 s at fast_cold, 590 s at slow_cold (shared) | |
 | `logic` | 1 s | |
 | `flow` (OpenROAD, two threads) | 98 s (3.5 minutes of wall time, shared) | |
 
 The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1437 s (24.0 minutes) on 8 cores for commit 4ba0368 with every corner coded (1151 s for commit 06f39be, before the `model` bench was added, against 1754 s before the segment start), and closed with 101 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
+
+### 2.6 Model agreement and input sweep
+
+The figures in this section come from `signoff sim` runs of the commit that adds them, with the core extracted and the other leaves simulated from their schematics. The XOR bench (`xor`) drives both inputs through copies of the line's output buffer and loads the driver like the macro. Its delays from each input edge, at VDD/2, are given in the following table.
+
+| Corner | `ref` rising | `ref` falling | `qd` rising | `qd` falling | Power |
+|---|---|---|---|---|---|
+| tt | 0.250 ns | 0.260 ns | 0.254 ns | 0.298 ns | 3.7 uW |
+| slow_hot | 0.402 ns | 0.423 ns | 0.408 ns | 0.493 ns | 3.0 uW |
+| fast_cold | 0.163 ns | 0.168 ns | 0.166 ns | 0.194 ns | 4.6 uW |
+| slow_cold | 0.409 ns | 0.429 ns | 0.415 ns | 0.517 ns | 3.0 uW |
+
+The falling `qd` edge is the slowest, so the cycles that a falling `ref` edge opens have 0.2 points more duty than the others at slow_hot. The model therefore takes all four delays. The largest duty difference between the model and the whole circuit (`model` bench) is given in the following table. The first run adds the XOR delays alone. The second also takes the line's delays with each channel loaded as in the macro (the XOR's inputs, and on `qd` its wires and the servo's input inverter) in place of the line bench's 5 fF, which slows the fixed channel by 0.12 ns and the trimmed one by 0.06 ns at slow_hot.
+
+| Run | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| XOR delays in the model | 0.30 | 0.68 | 0.21 | 0.24 |
+| and the line loaded as in the macro | not run | 0.48 | not run | not run |
+
+The remaining gap at slow_hot comes from two smaller terms, found by probing `sq`, `ref`, `quad` and `qd` in the whole circuit. The quadrature crossings come 0.05 ns later than the delay element's bench gives, and the XOR's delays in the macro are about 0.1 ns longer than on its bench, because the line's slow stage-4 edge reaches its output buffer, although their `qd` minus `ref` difference changes by only 0.02 ns.
+
+`make sweep` runs the model from 12 to 20 MHz at every corner with the corner's code held, and the whole circuit at 12 and 20 MHz at tt (`doubler_12`, `doubler_20`), and writes `model/sweep.txt`. The block benches run at 16 MHz. The passive advance P is scaled with the square of the input period, as both of its terms are. The comparator's delay beyond the crossing is held, because the triangle's slope at its mean is VDD/2τ at any period, and the servo's residual is held as a duty of `qd`, which the servo sets whatever the triangle's swing. The squarer's duty and the channel and XOR delays are held as measured. The results at three frequencies are given in the following table (lowest to highest cycle, in %).
+
+| Corner | Source | 12 MHz | 16 MHz | 20 MHz |
+|---|---|---|---|---|
+| tt | model | 47.73 to 48.09 | 48.94 to 49.26 | 49.84 to 50.11 |
+| slow_hot | model | 48.68 to 49.09 | 49.88 to 50.20 | 50.81 to 51.05 |
+| fast_cold | model | 47.94 to 48.76 | 49.81 to 50.62 | 51.27 to 52.05 |
+| slow_cold | model | 48.78 to 48.84 | 50.19 to 50.38 | 51.28 to 51.61 |
+| tt | transistors | 47.56 to 47.96 | | 50.42 to 50.90 |
+
+The model and the circuit agree within 0.17 points at 12 MHz, and differ by 0.58 to 0.79 points at 20 MHz, where the circuit's quadrature crossing comes 0.10 ns later than the scaled advance and the held comparator delay give. The duty rises with the input frequency at every corner, because P grows with T² while the comparator's and the line's delays stay fixed in nanoseconds, so the code found at 16 MHz no longer matches at the ends of the range. With that code held the doubler leaves 48 to 52 % at 12 MHz at tt (the transistors and the model), and the model also leaves it at fast_cold at 12 and 20 MHz (47.94 % and 52.06 %).
 
 ## 3. Running it
 
