@@ -139,7 +139,8 @@ if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
 }
 set plusargs {}
 foreach name {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns fixed_rise_ns
-              fixed_fall_ns servo_duty_pct xor_rise_ns xor_fall_ns} {
+              fixed_fall_ns servo_duty_pct xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns
+              xor_qd_fall_ns} {
     if {![dict exists $parameters $name]} {
         stop "$parameter_path has no $name"
     }
