@@ -448,10 +448,24 @@ periods. It comes from the ``curves`` run (``make curves``) at tt, code
 4.3 Duty against input frequency
 --------------------------------
 
-The output duty between 12 and 20 MHz at every corner is carried by the
-model, with transistor points at 12 and 20 MHz. This curve
-(``duty_by_frequency.png``) is drawn by ``make plots`` from the model's
-sweep, which has not been recorded yet, so it is not shown.
+The output duty between 12 and 20 MHz at every corner, each with its 16 MHz
+code held, is shown in the figure below. The lines come from the model
+(``make sweep``, ``model/sweep.txt``, at the parameters of ``model/corners``),
+and the two points at tt from the whole circuit at 12 and 20 MHz with the
+core extracted. The passive advance grows with the period squared while the
+comparator and line delays stay fixed in time, so the duty rises by about
+2 points from 12 to 20 MHz. At tt and 12 MHz the transistors give 47.56 to
+47.96 %, below the 48 % floor, and the model misses at tt from 12 to 13 MHz
+and at fast_cold at 12 and 20 MHz. The specification's input is 16 MHz
+alone, where every corner is inside the window. The model agrees with the
+transistors within 0.17 points at 12 MHz and reads 0.58 to 0.79 points low
+at 20 MHz, where the circuit's quadrature crossing comes 0.10 ns later than
+the model gives.
+
+.. figure:: duty_by_frequency.png
+
+   Duty against input frequency, model at every corner and transistors at
+   tt (``make sweep``).
 
 4.4 Start-up
 ------------
@@ -549,7 +563,9 @@ trim condition (schematic leaves and extracted core, as in section 4.1).
 
 The output duty against ``dly`` at tt is shown in the figure below, with the
 squarer at 1/1. The model's line comes from the model at the block
-parameters of tt, run at every code over 32 input periods. The transistor
+parameters of tt, run at every code over 32 input periods, in the ``curves``
+run of commit dbde0a4, before the model took the XOR's delays and the line's
+delays under the macro's loads. The transistor
 points at codes 0, 4, 8, 12 and 15 come from the ``curves`` run with the
 core extracted, over 32 input periods at code 8 and 16 at the others, and
 show the mean and the range of the cycles. The transistors' duty at codes 0
