@@ -66,8 +66,10 @@ the test or run that covers each are listed in the following table.
      - The model takes the advance (which holds τ and τ_hp), t_cmp for each
        edge, the servo's residual and the line's rising and falling delay
        per code from block benches at each corner (``make model-params``).
-     - ``model_agreement`` row (0.41 points at tt, 0.84 at slow_hot,
-       pending), the 12 to 20 MHz sweep (not built), ``tests/model.test``
+     - ``model_agreement`` row (``model`` bench at every corner, with the
+       XOR's four delays and the line under the macro's loads), the 12 to
+       20 MHz sweep with its transistor points at tt (``make sweep``,
+       ``model/sweep.txt``), ``tests/model.test``
    * - Trim codes keyed by process alone take the wrong code with passives
        opposite to the transistors.
      - Low

@@ -349,8 +349,34 @@ The first model bench (``signoff sim``, extracted core) reads a largest gap of
 0.41 points at tt and 0.84 at slow_hot, where the model's mean duty is
 49.72 % against the circuit's 50.42 %. The model has no XOR and driver
 delays yet, because no block bench measures them, and it takes the line's
-delays from the line's own bench, whose loads are not the XOR's. The
-model_agreement row stays open until both are in.
+delays from the line's own bench, whose loads are not the XOR's.
+
+The line bench loads each channel with 5 fF, while in the macro ``ref``
+drives an XOR input and ``qd`` drives an XOR input, 10 fF of wire and the
+servo's inverter. That slows the fixed channel by 0.12 ns and the trimmed one
+by 0.06 ns at slow_hot (0.2 points), and the XOR's slower path from a falling
+``qd`` adds alternation. The model now takes four XOR delays from the
+``xor`` bench and the line's delays under the macro's loads. The gap at
+slow_hot went from 0.84 to 0.68 and then 0.48 points. What remains is the
+quadrature crossing, 0.05 ns later in the circuit than in the delay element
+bench, and XOR delays that are longer in the macro because the line's slow
+last-stage edge slows its output buffer.
+
+6.2 Duty against input frequency
+--------------------------------
+The passive advance grows with the square of the period, while the
+comparator and line delays are fixed in time. A 16 MHz code held from 12 to
+20 MHz therefore moves the duty by about 2 points at tt, and the transistors
+give 47.56 to 47.96 % at 12 MHz. The specification's input is 16 MHz alone.
+Trimming at the operating frequency, a larger τ and τ_hp, or the detector's
+own trim would each remove the drift.
+
+6.3 ngspice and signoff traps met in the model work
+---------------------------------------------------
+In ``let``, ``>`` is read as an output redirect, so comparisons go in ``if``
+blocks, and ``min()`` takes no list of arguments (``vecmin`` and ``vecmax``
+do). Two ``signoff sim`` runs of the same bench at once are refused, so each
+needs its own ``--out``.
 
 
 7. Duty detector
@@ -378,6 +404,13 @@ is 4.4 mV per point at slow_cold and 9.9 at fast_cold, at 1.6 to 3.0 uW.
 
 7.3 Comparisons in the detector bench
 -------------------------------------
-In ngspice ``let e = a > b`` does not give 0 or 1, so the first count of the
-detector bench reported all ten decisions wrong although each was right. The
-bench compares in ``if`` blocks.
+The first count of the detector bench reported all ten decisions wrong
+although each was right, because of the ``let`` trap of section 6.3.
+
+7.4 Bridges in the whole-circuit run
+------------------------------------
+The first auto-trim run took 12 CPU minutes for 5.5 us of the whole circuit,
+against about 5 expected. Runs of 0.6 us traced the cost to XSPICE itself:
+one adc_bridge, even on a DC node, made every time point about 40 % dearer,
+with or without the Icarus controller. No bridge can be left out, so the
+bench runs outside CI (``make auto-trim``).
