@@ -12,6 +12,9 @@ Only `signoff run` ending in `SIGNOFF PASS` is signed off. The design is not sig
               bias          thr_hi, thr_lo     └─[R]─ tri ─┤C├─[CS amp]─[trip]─[Schmitt]─ quad ─[delay line, ─ qd ─┬┘
                                                     ═╧═ C        ↑ bias_dl                   fixed channel]     │
                                                                  └──── trip + correction ── [ duty servo ] ◄────┘
+
+ clk_out ─[ duty detector ]─ higher ─[ dly_trim ]─ dly[3:0] (with auto high, in place of the pins)
+            ↑ clear, strobe ─────────────┘   ↑ sq
 ```
 
 The blocks are hand-written SPICE subcircuits under `cells/`, one block a file, as listed in the following table.
@@ -24,6 +27,7 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file, 
 | `dbl_servo` | two equal inverters into equal 0.5 dividers and two-pole rppd and cmim filters, folded transconductor, integrating cmim with a series rppd referred to `trip`, correction clamp near ±47 mV, activity detector on `sq` | `in clock trip out vdd vss` |
 | `dbl_line` | trimmed and fixed channels of four current-starved stages, starving current from a replica of the amplifier unit plus an rppd reference, switched cmim loads | `ref_in ref_out quad_in quad_out dly0 dly1 dly2 dly3 vdd vss` |
 | `dbl_xor` | transmission-gate XOR with delay-matched true and complement rails, output driver | `a b out vdd vss` |
+| `dbl_detect` | duty detector beside the macro: complement inverter, equal drives into 1.5 MOhm rhigh strings and 0.8 pF cmim integrators reset by `clear`, StrongARM comparator on `strobe`, SR latch | `clk_out clear strobe higher vdd vss` |
 | `dbl_top` | the macro | `clk_in clk_out thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 dly0 dly1 dly2 dly3 vdd vss` |
 
 The squarer's replica loop is opened at a port pair (`bias` is the replica's output, `bias_fb` its input), which `dbl_top` joins. The servo reads `qd` and `sq` and drives `bias_dl`, the delay element's bias input, as `trip` plus its correction.
@@ -68,7 +72,7 @@ The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) 
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 4ba0368, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit d669182, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
 
 The specification's rows are given in the following table.
 
@@ -88,13 +92,13 @@ The specification's rows are given in the following table.
 | squarer_stability | ≥ 60° | 99.7 | 101.7 | 98.9 | 101.0 | met |
 | amplifier_stability | ≥ 60° | 64.2 | 53.0 | 62.9 | 57.9 | missed at slow_hot and slow_cold (pending) |
 | startup | ≤ 5 us | 5.49 | 5.50 | 5.48 | 5.50 | missed (pending) |
-| model_agreement | ≤ 0.5 points | 0.41 | 0.84 | 0.30 | 0.14 | missed at slow_hot (pending) |
-| auto_trim_tt, auto_trim | 48 to 52 % | — | — | — | — | no detector yet (pending) |
+| model_agreement | ≤ 0.5 points | 0.17 | 0.52 | 0.17 | 0.42 | missed at slow_hot (pending) |
+| auto_trim_tt, auto_trim | 48 to 52 % | 49.06 to 49.40 | 50.26 to 50.67 | 49.86 to 50.72 | 49.98 to 50.01 | met in `make auto-trim`, not run by CI (pending, section 2.7) |
 | logic_bench | 0 failures | 0 | — | — | — | met |
 | logic_reset | 0 unknown outputs | 0 | — | — | — | met |
 | flow_violations | 0 | 0 | — | — | — | met |
-| flow_setup_slack | ≥ 0 ns (slow and fast, 5 % derate) | 35.59 | — | — | — | met |
-| flow_hold_slack | ≥ 0 ns (slow and fast, 5 % derate) | 0.114 | — | — | — | met |
+| flow_setup_slack | ≥ 0 ns (slow and fast, 5 % derate) | 35.71 | — | — | — | met |
+| flow_hold_slack | ≥ 0 ns (slow and fast, 5 % derate) | 0.117 | — | — | — | met |
 
 The project's own rows are given in the following table.
 
@@ -102,12 +106,13 @@ The project's own rows are given in the following table.
 |---|---|---|---|---|---|---|
 | servo_residual | 49.7 to 50.3 % | 49.70 to 49.85 | 49.35 to 50.05 | 49.54 to 49.57 | 49.76 to 50.09 | missed at slow_hot (pending) |
 | servo_residual_tt | 49.7 to 50.3 % | 49.70 to 49.85 | — | — | — | met |
+| servo_balance_tt | 49.7 to 50.3 %, no offset | 49.75 | — | — | — | met |
 | servo_settling | ≤ 3.4 us | 3.19 | 3.45 | 3.44 | 2.90 | missed at slow_hot and fast_cold (pending) |
 | servo_power | ≤ 10 uW | 4.28 | — | — | — | met |
 | no_input | 0 edges | 0 | 0 | 0 | 0 | met |
 | untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.55 (mean + 3σ) | — | — | — | met |
 
-The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner and the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Three planted faults are caught: the servo's swapped inputs fail `servo_residual_tt`, a removed substrate tie in the delay element fails the LU.b rule, and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
+The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner, and at 27 C and 1.2 V the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) and its smallest code step 0.28 ns at ff (0.49 ns at tt, 0.79 ns at ss, own row `line_step`, at least 0.1 ns) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Four planted faults are caught: the servo's swapped inputs fail `servo_balance_tt` (49.16 %), a removed substrate tie in the delay element fails the LU.b rule, the code lanes of bits 2 and 3 crossed at the line's first switch pair, rebuilt by `make layout` in the copy, fail `line_step` (−1.93 ns at tt, and the per-code delays that the model reads move), and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
 
 The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold, and the doubler does not settle within 5 us after the supply ramp with the servo in the loop (`doc/failures.rst`, section 5.5). The start-up row is therefore open at every corner.
 
@@ -213,7 +218,7 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 | `logic` | 1 s | |
 | `flow` (OpenROAD, two threads) | 98 s (3.5 minutes of wall time, shared) | |
 
-The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1437 s (24.0 minutes) on 8 cores for commit 4ba0368 with every corner coded (1151 s for commit 06f39be, before the `model` bench was added, against 1754 s before the segment start), and closed with 101 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`).
+The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1778 s (29.6 minutes, 207 CPU minutes) on 8 cores for commit d669182 with every corner coded, and closed with 103 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`). The same unchanged benches ran 20 to 60 % longer there than in the run of commit 4ba0368 (1437 s, 158 CPU minutes), for example startup 215 to 268 s against 179 s and amplifier_loop 260 to 371 s against 166 s, so part of the rise is the machine's load and not the change. The `model` bench now takes 359 to 401 s a corner, with its block benches, the servo's short run and a 32-cycle whole-circuit run.
 
 ### 2.6 Model agreement and input sweep
 
@@ -232,6 +237,9 @@ The falling `qd` edge is the slowest, so the cycles that a falling `ref` edge op
 |---|---|---|---|---|
 | XOR delays in the model | 0.30 | 0.68 | 0.21 | 0.24 |
 | and the line loaded as in the macro | not run | 0.48 | not run | not run |
+| and the servo's residual from its 1.5 us zero-offset run | 0.17 | 0.52 | 0.17 | 0.42 |
+
+The last row is from `signoff sim` runs of commit da0a744 at the four corners. The servo bench's offset-step runs take 7.2 us and the model bench ran them at each corner, so to keep CI within 30 minutes the model now takes the servo's residual from one 1.5 us run with no offset (`benches/servo.tcl -residual`), which reads slow_hot's residual lower than the mean of the two step runs and leaves 0.52 points there. The row stays open after these two attempts. The files under `model/corners/` were written by `make model-params` before that change, with the residual of the step runs.
 
 The remaining gap at slow_hot comes from two smaller terms, found by probing `sq`, `ref`, `quad` and `qd` in the whole circuit. The quadrature crossings come 0.05 ns later than the delay element's bench gives, and the XOR's delays in the macro are about 0.1 ns longer than on its bench, because the line's slow stage-4 edge reaches its output buffer, although their `qd` minus `ref` difference changes by only 0.02 ns.
 
@@ -246,6 +254,19 @@ The remaining gap at slow_hot comes from two smaller terms, found by probing `sq
 | tt | transistors | 47.56 to 47.96 | | 50.42 to 50.90 |
 
 The model and the circuit agree within 0.17 points at 12 MHz, and differ by 0.58 to 0.79 points at 20 MHz, where the circuit's quadrature crossing comes 0.10 ns later than the scaled advance and the held comparator delay give. The duty rises with the input frequency at every corner, because P grows with T² while the comparator's and the line's delays stay fixed in nanoseconds, so the code found at 16 MHz no longer matches at the ends of the range. With that code held the doubler leaves 48 to 52 % at 12 MHz at tt (the transistors and the model), and the model also leaves it at fast_cold at 12 and 20 MHz (47.94 % and 52.06 %).
+
+### 2.7 Trim by the duty detector
+
+`make auto-trim` runs the whole doubler, with the core extracted and the detector from its schematic, with the controller in Icarus through ngspice's d_cosim, from reset to `done` and 32 input cycles after it, at each of the four CI corners. The squarer's codes are those of `trim/codes.csv`, and the controller starts at `dly` 1000. The results, from one clean clone of commit 3eaa288 for each corner, are given in the following table.
+
+| Corner | Code found | Static code | `done` after reset | Duty after `done` | Alternation |
+|---|---|---|---|---|---|
+| tt | 8 | 8 | 3.13 us | 49.06 to 49.40 % | 0.30 points |
+| slow_hot | 8 | 8 | 3.13 us | 50.26 to 50.67 % | 0.40 points |
+| fast_cold | 7 | 7 | 3.13 us | 49.86 to 50.72 % | 0.79 points |
+| slow_cold | 8 | 8 | 3.13 us | 49.98 to 50.01 % | 0.01 points |
+
+The detector finds the static code at every corner, and every cycle after `done` is inside 48 to 52 %, so the auto_trim rows are met in these runs. CI does not run them: any XSPICE bridge in the deck makes each time point of the whole circuit about 40 % dearer, and one run takes about 12 CPU minutes (`doc/failures.rst`, section 7.4). Both rows therefore stay on the pending list.
 
 ## 3. Running it
 
@@ -269,6 +290,7 @@ The design targets outside CI are listed in the following table.
 | `make model-build` | the model and its testbench, compiled with Icarus |
 | `make curves`, `make plots` | the datasheet's recorded tables at tt, written to `doc/data/`, and the curves drawn from them and the model's sweep into `doc/` (`doc/datasheet.rst`) |
 | `make sweep` | the whole doubler at 12 and 20 MHz at tt, then the model from 12 to 20 MHz at every corner's held code, written to `model/sweep.txt` |
+| `make auto-trim` | the whole doubler with the duty detector and the controller from reset to `done` and 32 cycles after it at each CI corner (`trim/auto_trim.toml`), written to `trim/auto_trim.txt` |
 | `make bench BENCH=delay_line` | one bench at typical (`CORNER=` picks another) |
 | `make layout`, `make rules` | the drawn core, and the rule script on it |
 
