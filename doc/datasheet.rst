@@ -181,7 +181,7 @@ slow_cold (ss, 1.08 V, −40 C, wcs passives). Each process is trimmed at
 ----------------------
 
 Every figure in the following table comes from ``signoff run`` in the CI
-run on a clean clone of commit 4ba0368. The delay element and the delay line
+run on a clean clone of commit d669182. The delay element and the delay line
 were simulated from their extracted layouts (capacitance only) and the other
 leaves from their schematics with wire estimates, which is marked extracted.
 The codes are those of section 5. A dash marks a row that is judged at tt
@@ -305,12 +305,12 @@ alone.
      - not met, best 5.48 at fast_cold
    * - model_agreement (points)
      - ≤ 0.5
-     - 0.41
-     - 0.84
-     - 0.30
-     - 0.14
+     - 0.17
+     - 0.52
+     - 0.17
+     - 0.42
      - model and extracted
-     - not met at slow_hot, best 0.14 at slow_cold
+     - not met at slow_hot, best 0.17 at tt
    * - auto_trim (%)
      - 48 to 52
      - 49.06 to 49.40
@@ -345,7 +345,7 @@ alone.
      - met
    * - flow_setup_slack, slow and fast (ns)
      - ≥ 0
-     - 35.59
+     - 35.71
      - —
      - —
      - —
@@ -353,7 +353,7 @@ alone.
      - met
    * - flow_hold_slack, slow and fast (ns)
      - ≥ 0
-     - 0.114
+     - 0.117
      - —
      - —
      - —
@@ -678,7 +678,7 @@ noise below 100 kHz, which the servo tracks.
 The core (``dbl_delay`` and ``dbl_line``) is drawn by Magic Tcl scripts from
 the kit's device generators and simulated after extraction. Both cells have
 zero DRC errors and match their schematics in LVS in the CI run of commit
-4ba0368. Their sizes are given in the following table.
+d669182. Their sizes are given in the following table.
 
 .. list-table::
    :header-rows: 1
