@@ -362,6 +362,13 @@ quadrature crossing, 0.05 ns later in the circuit than in the delay element
 bench, and XOR delays that are longer in the macro because the line's slow
 last-stage edge slows its output buffer.
 
+The mean of the servo's two offset-step runs, which the model first took as
+the servo's residual, reads higher than a run with no offset, because the
+servo is not symmetric at slow_hot (49.35 and 50.05 % after the two steps).
+With the residual from a 1.5 us run at zero offset the gap is 0.52 points,
+and from a 3 us run 0.52 again, so that run had settled. The row stays open
+after three attempts, with 0.48 as its best figure.
+
 6.2 Duty against input frequency
 --------------------------------
 The passive advance grows with the square of the period, while the

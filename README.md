@@ -238,8 +238,9 @@ The falling `qd` edge is the slowest, so the cycles that a falling `ref` edge op
 | XOR delays in the model | 0.30 | 0.68 | 0.21 | 0.24 |
 | and the line loaded as in the macro | not run | 0.48 | not run | not run |
 | and the servo's residual from its 1.5 us zero-offset run | 0.17 | 0.52 | 0.17 | 0.42 |
+| and that residual from a 3 us run, settled | not run | 0.52 | not run | not run |
 
-The last row is from `signoff sim` runs of commit da0a744 at the four corners. The servo bench's offset-step runs take 7.2 us and the model bench ran them at each corner, so to keep CI within 30 minutes the model now takes the servo's residual from one 1.5 us run with no offset (`benches/servo.tcl -residual`), which reads slow_hot's residual lower than the mean of the two step runs and leaves 0.52 points there. The row stays open after these two attempts. The files under `model/corners/` were written by `make model-params` before that change, with the residual of the step runs.
+The last row is from `signoff sim` runs of commit da0a744 at the four corners. The servo bench's offset-step runs take 7.2 us and the model bench ran them at each corner, so to keep CI within 30 minutes the model now takes the servo's residual from one 1.5 us run with no offset (`benches/servo.tcl -residual`), which reads slow_hot's residual lower than the mean of the two step runs and leaves 0.52 points there. A third attempt took the residual from a 3 us zero-offset run, which had settled, and read 0.52 again (`signoff sim` at slow_hot on commit 79df61b with the run lengthened in a scratch copy). The row stays open after these three attempts, with 0.48 as its best figure. The files under `model/corners/` were written by `make model-params` before that change, with the residual of the step runs.
 
 The remaining gap at slow_hot comes from two smaller terms, found by probing `sq`, `ref`, `quad` and `qd` in the whole circuit. The quadrature crossings come 0.05 ns later than the delay element's bench gives, and the XOR's delays in the macro are about 0.1 ns longer than on its bench, because the line's slow stage-4 edge reaches its output buffer, although their `qd` minus `ref` difference changes by only 0.02 ns.
 
