@@ -3,6 +3,7 @@
 # ==============================================================================
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require settled
+package require blocks
 
 set period $::bench::period
 set codes  {0 4 8 12 15}
@@ -131,20 +132,12 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
-set sources [list [file join $::bench::root model doubler_model.sv] \
-                  [file join $::bench::root model doubler_model_tb.sv]]
 set binary [file join $dir doubler_model.vvp]
-if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
-    stop "iverilog: $message"
-}
-set plusargs {}
-foreach name {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns fixed_rise_ns
-              fixed_fall_ns servo_duty_pct xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns
-              xor_qd_fall_ns} {
-    if {![dict exists $parameters $name]} {
-        stop "$parameter_path has no $name"
-    }
-    lappend plusargs +$name=[dict get $parameters $name]
+if {[catch {
+    ::blocks::model_build $binary
+    ::blocks::model_plusargs $parameters
+} plusargs]} {
+    stop "$parameter_path: $plusargs"
 }
 
 # The model starts with quad and qd low, so its first input period is left out.

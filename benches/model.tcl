@@ -23,18 +23,12 @@ if {[catch {::blocks::model_parameters $corner $code} parameters]} {
     stop $parameters
 }
 
-set sources [list [file join $::bench::root model doubler_model.sv] \
-                  [file join $::bench::root model doubler_model_tb.sv]]
 set binary [file join $dir doubler_model.vvp]
-if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
-    stop "iverilog: $message"
-}
-
-set plusargs {}
-foreach name {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns fixed_rise_ns
-              fixed_fall_ns servo_duty_pct xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns
-              xor_qd_fall_ns} {
-    lappend plusargs +$name=[dict get $parameters $name]
+if {[catch {
+    ::blocks::model_build $binary
+    ::blocks::model_plusargs $parameters
+} plusargs]} {
+    stop $plusargs
 }
 lappend plusargs +line_rise_ns=[lindex [dict get $parameters line_rise_ns] $dly] \
                  +line_fall_ns=[lindex [dict get $parameters line_fall_ns] $dly] \

@@ -121,6 +121,7 @@ foreach name $names {
     set count [expr {$cycles*256}]
     set samples [::measure::resample $t $v $from [expr {$cycles*$period/$count}] $count]
     ::bench::report qd_duty_pct [expr {100.0*[::measure::mean $samples]/$vdd}]
+    if {$residual} continue
 
     set edges [::measure::edges $t $v [expr {$vdd/2}]]
     set rises [dict get $edges rise]

@@ -103,3 +103,34 @@ XMPSERVO servo_inb quad_out vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.41p as=0.41
         line_rise_ns    $rises \
         line_fall_ns    $falls]
 }
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+namespace eval ::blocks {
+    variable model_scalars {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns
+        fixed_rise_ns fixed_fall_ns servo_duty_pct xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns
+        xor_qd_fall_ns}
+}
+
+# Compiles the model and its testbench into binary.
+proc ::blocks::model_build {binary} {
+    set sources [list [file join $::bench::root model doubler_model.sv] \
+                      [file join $::bench::root model doubler_model_tb.sv]]
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
+        error "iverilog: $message"
+    }
+}
+
+# The model's plusargs for its scalar parameters
+proc ::blocks::model_plusargs {parameters} {
+    variable model_scalars
+    set plusargs {}
+    foreach name $model_scalars {
+        if {![dict exists $parameters $name]} {
+            error "the model parameters give no $name"
+        }
+        lappend plusargs +$name=[dict get $parameters $name]
+    }
+    return $plusargs
+}

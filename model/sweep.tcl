@@ -2,6 +2,8 @@
 # sweep.tcl    model duty over 12 to 20 MHz at every corner
 # ==============================================================================
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require blocks
 
 set corners     {tt slow_hot fast_cold slow_cold}
 set frequencies {12 13 14 15 16 17 18 19 20}
@@ -85,22 +87,15 @@ proc at_frequency {parameters frequency} {
 set build [file join $root build sweep]
 file mkdir $build
 set binary [file join $build doubler_model.vvp]
-set sources [list [file join $root model doubler_model.sv] [file join $root model doubler_model_tb.sv]]
-if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
-    stop "iverilog: $message"
+if {[catch {::blocks::model_build $binary} message]} {
+    stop $message
 }
 
 # Lowest and highest duty of the output cycles after the first input period
 proc model_duties {binary parameters cycles} {
     set code [dict get $parameters code]
-    set plusargs {}
-    foreach name {period_ns sq_duty_pct advance_ns compare_rise_ns compare_fall_ns fixed_rise_ns
-                  fixed_fall_ns servo_duty_pct xor_ref_rise_ns xor_ref_fall_ns xor_qd_rise_ns
-                  xor_qd_fall_ns} {
-        if {![dict exists $parameters $name]} {
-            stop "the parameters give no $name"
-        }
-        lappend plusargs +$name=[dict get $parameters $name]
+    if {[catch {::blocks::model_plusargs $parameters} plusargs]} {
+        stop $plusargs
     }
     lappend plusargs +line_rise_ns=[lindex [dict get $parameters line_rise_ns] $code] \
                      +line_fall_ns=[lindex [dict get $parameters line_fall_ns] $code] \
