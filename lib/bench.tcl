@@ -201,6 +201,19 @@ proc ::bench::spiceinit {dir} {
     close $handle
 }
 
+# Error lines of an ngspice log. Batch ngspice exits 0 after an error in its
+# control block, so the log is the only record. Tcl's \b is a backspace, so
+# the word boundary is \y.
+proc ::bench::log_errors {text} {
+    set faults {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y|simulation aborted|timestep too small|doAnalyses:} $line]} {
+            lappend faults [string trim $line]
+        }
+    }
+    return $faults
+}
+
 # Runs one deck in the corner's folder; any error line or a non-zero exit
 # fails the bench.
 proc ::bench::run_deck {corner name text} {
@@ -220,10 +233,9 @@ proc ::bench::run_deck {corner name text} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(Error|ERROR)\b|simulation aborted|Timestep too small|doAnalyses:} $line]} {
-            error "bench: ngspice reported '[string trim $line]' on $deck; see $log"
-        }
+    set faults [log_errors $output]
+    if {[llength $faults]} {
+        error "bench: ngspice reported '[lindex $faults 0]' on $deck; see $log"
     }
     if {$status} {
         error "bench: ngspice failed on $deck ($message); see $log"
