@@ -15,11 +15,15 @@ set vdd    [dict get $corner vdd]
 # ------------------------------------------------------------------------------
 # Supply ramp from zero, crystal already running
 # ------------------------------------------------------------------------------
-proc startup_deck {corner code ramp stop step} {
+# The servo's bias, release and correction and qd are kept for a failed start.
+set probes {xtop.xservo.vbp xtop.xservo.vcn xtop.xservo.rdy xtop.xservo.act
+            xtop.xservo.hold xtop.bias_dl xtop.trip_dl xtop.qd}
+
+proc startup_deck {corner code ramp stop probes step} {
     return [::bench::ramp_deck $corner $code "doubler start-up" \
-        "Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)" $ramp $stop $step]
+        "Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)" $ramp $stop $step $probes]
 }
-::bench::run_stepped $corner startup [list startup_deck $corner $code $ramp $stop]
+::bench::run_stepped $corner startup [list startup_deck $corner $code $ramp $stop $probes]
 
 # ------------------------------------------------------------------------------
 # Last bad output cycle
@@ -54,4 +58,24 @@ if {$stop - $previous > 0.6*$period} {
     set last_bad $stop
 }
 
+# ------------------------------------------------------------------------------
+# Doubled at the end
+# ------------------------------------------------------------------------------
+# The last microsecond must hold two rising edges an input period, each
+# period within T/2 +- 10 %, so a start that never doubles cannot read as a
+# slow one.
+set tail_from [expr {$stop - 1e-6}]
+set tail_rises {}
+foreach rise $rises {
+    if {$rise >= $tail_from} { lappend tail_rises $rise }
+}
+set doubled [expr {[llength $tail_rises] >= 2*int(1e-6/$period) - 1}]
+foreach rise [lrange $tail_rises 0 end-1] next [lrange $tail_rises 1 end] {
+    if {abs($next - $rise - $period/2) > 0.1*$period/2} { set doubled 0 }
+}
+if {[llength $tail_rises] && $stop - [lindex $tail_rises end] > 0.6*$period} {
+    set doubled 0
+}
+
 ::bench::report settle_us [expr {($last_bad - $ramp)*1e6}]
+::bench::report doubled_end $doubled %d

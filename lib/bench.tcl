@@ -138,17 +138,30 @@ XBUF  buf_out clk_out vbuf 0 sg13g2_buf_4
 }
 
 # The macro after a supply ramp from zero, with the given sine
-# source line on clk_in's 1 kOhm, saving clk_out alone.
-proc ::bench::ramp_deck {corner code title sine ramp stop step} {
+# source line on clk_in's 1 kOhm, saving clk_out and any probed nodes,
+# which go to probes.txt.
+proc ::bench::ramp_deck {corner code title sine ramp stop step {probes {}}} {
     set body [code_sources $code]
-    append body [string map [list @SINE@ $sine @STOP@ $stop @STEP@ $step] {
+    set saved [list v(clk_out)]
+    set written ""
+    if {[llength $probes]} {
+        set vectors {}
+        foreach node $probes {
+            lappend vectors "v($node)"
+        }
+        lappend saved {*}$vectors
+        set written "wrdata probes.txt [join $vectors]"
+    }
+    append body [string map [list @SINE@ $sine @STOP@ $stop @STEP@ $step \
+        @SAVE@ [join $saved] @PROBES@ $written] {
 @SINE@
 Rsine sine clk_in 1k
 
 .control
-save v(clk_out)
+save @SAVE@
 tran 0.1n @STOP@ 0 @STEP@
 wrdata clk_out.txt v(clk_out)
+@PROBES@
 .endc
 }]
     set supply [format "Vdd  vdd  0 pwl(0 0 %g {vdd})" $ramp]
@@ -171,12 +184,13 @@ Csq   sq   0 20f}
 
 # Settled levels of the delay element and servo for a zero correction: the
 # triangle at the mean of sq, the gate, bias and integrator at the replica's
-# trip point, the sense nodes at a quarter of vdd and the detector near vdd.
+# trip point, the sense nodes at a quarter of vdd and the detector's release
+# and beat nodes near vdd.
 # The deck names its instances XDELAY and XSERVO and its trip node trip.
 proc ::bench::servo_start {} {
     return {.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0} v(bias_dl)={trip0} v(xservo.hold)={trip0}
 + v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
-+ v(xservo.active)={vdd-0.15}
++ v(xservo.active)={vdd-0.15} v(xservo.beath)={vdd} v(xservo.beatl)={vdd}
 
 .control
 op
