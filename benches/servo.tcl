@@ -18,14 +18,25 @@ set band_pct 0.3
 set cycles   4
 
 # With -residual the bench makes one shorter run with no offset, for the
-# model's parameters, and prints qd's level alone.
+# model's parameters, and prints qd's level alone. With -recovery the
+# correction starts at either clamp, beyond the triangle, with 4 sigma of
+# offset on the same side, at 20 MHz, and the bench prints the time until qd
+# runs at its period again.
 set residual [expr {$argv eq "-residual"}]
-if {!$residual && $argv ne ""} {
+set recovery [expr {$argv eq "-recovery"}]
+if {!$residual && !$recovery && $argv ne ""} {
     puts stderr "servo.tcl: unknown arguments $argv"
     exit 2
 }
+set clamp_start 0.0
 if {$residual} {
     set stop 1.5e-6
+}
+if {$recovery} {
+    set ::bench::period 50e-9
+    set step_at     0.0
+    set stop        5.2e-6
+    set clamp_start 0.06
 }
 
 if {[catch {::bench::corner} corner]} {
@@ -38,7 +49,7 @@ set vdd    [dict get $corner vdd]
 # ------------------------------------------------------------------------------
 # Delay element, fixed channel and servo
 # ------------------------------------------------------------------------------
-proc servo_deck {corner sigma step_at stop residual step} {
+proc servo_deck {corner sigma step_at stop residual clamp_start step} {
     set runs {
 save v(qd) i(vserv)
 tran 0.1n @STOP@ 0 @STEP@
@@ -60,14 +71,19 @@ save v(qd)
 tran 0.1n @STOP@ 0 @STEP@
 wrdata qd_zero.txt v(qd)}
     }
+    set offset [format "pwl(0 0 %g 0 %g {sign*%g})" $step_at [expr {$step_at + 1e-9}] [expr {4*$sigma}]]
+    if {$step_at == 0} {
+        set offset [format "dc {sign*%g}" [expr {4*$sigma}]]
+    }
     return [string map [list @HEADER@ [dict get $corner header] @NETLIST@ [dict get $corner netlist] \
-        @AT@ $step_at @AT_END@ [expr {$step_at + 1e-9}] @OFFSET@ [expr {4*$sigma}] \
-        @STOP@ $stop @STEP@ $step @DRIVE@ [::bench::square_drive] @START@ [::bench::servo_start] \
+        @AT@ $step_at @OFFSET@ $offset @PERIOD@ $::bench::period \
+        @STOP@ $stop @STEP@ $step @DRIVE@ [::bench::square_drive] \
+        @START@ [::bench::servo_start "sign*$clamp_start"] \
         @RUNS@ [string map [list @STOP@ $stop @STEP@ $step @AT@ $step_at] $runs]] {* duty servo against offset steps
 .include @HEADER@
 .include @NETLIST@
 
-.param period=62.5n trip0=0.6 sign=1
+.param period=@PERIOD@ trip0=0.6 sign=1
 
 Vdd   vdd   0 {vdd}
 Vserv vserv 0 {vdd}
@@ -75,7 +91,7 @@ Vserv vserv 0 {vdd}
 @DRIVE@
 
 XDELAY sq quad trip offset vdd 0 dbl_delay
-Voff   offset bias_dl pwl(0 0 @AT@ 0 @AT_END@ {sign*@OFFSET@})
+Voff   offset bias_dl @OFFSET@
 XLINE  0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 Cqd    qd 0 5f
 XSERVO qd sq trip bias_dl vserv 0 dbl_servo
@@ -87,7 +103,7 @@ XSERVO qd sq trip bias_dl vserv 0 dbl_servo
 }]
 }
 
-if {[catch {::bench::run_stepped $corner servo [list servo_deck $corner $sigma $step_at $stop $residual]} output]} {
+if {[catch {::bench::run_stepped $corner servo [list servo_deck $corner $sigma $step_at $stop $residual $clamp_start]} output]} {
     puts stderr "servo.tcl: $output"
     exit 1
 }
@@ -126,6 +142,14 @@ foreach name $names {
     set edges [::measure::edges $t $v [expr {$vdd/2}]]
     set rises [dict get $edges rise]
     set falls [dict get $edges fall]
+
+    # Recovery ends with the last qd cycle off its period by 10 % or with no
+    # falling edge; a qd still static at the end is unrecovered to the end.
+    if {$recovery} {
+        set end [::measure::last_bad_cycle $rises $falls 0.0 $stop [expr {2*$period}] 0.0 100.0]
+        set settle [expr {max($settle, $end)}]
+        continue
+    }
     set last_bad $step_at
     set index 0
     foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
@@ -145,6 +169,10 @@ foreach name $names {
 }
 
 if {$residual} {
+    exit 0
+}
+if {$recovery} {
+    ::bench::report recover_us [expr {$settle*1e6}]
     exit 0
 }
 ::bench::report settle_us [expr {$settle*1e6}]

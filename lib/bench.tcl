@@ -182,13 +182,14 @@ XMPD2 sq   drv2 vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u p
 Csq   sq   0 20f}
 }
 
-# Settled levels of the delay element and servo for a zero correction: the
-# triangle at the mean of sq, the gate, bias and integrator at the replica's
-# trip point, the sense nodes at a quarter of vdd and the detector's release
-# and beat nodes near vdd.
-# The deck names its instances XDELAY and XSERVO and its trip node trip.
-proc ::bench::servo_start {} {
-    return {.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0} v(bias_dl)={trip0} v(xservo.hold)={trip0}
+# Settled levels of the delay element and servo for a given correction
+# (an expression, zero by default): the triangle at the mean of sq, the gate,
+# bias and integrator at the replica's trip point plus the correction, the
+# sense nodes at a quarter of vdd and the detector's release and beat nodes
+# near vdd. The deck names its instances XDELAY and XSERVO and its trip node
+# trip.
+proc ::bench::servo_start {{correction 0}} {
+    return [string map [list @CORR@ $correction] {.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0+@CORR@} v(bias_dl)={trip0+@CORR@} v(xservo.hold)={trip0+@CORR@}
 + v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
 + v(xservo.active)={vdd-0.15} v(xservo.beath)={vdd} v(xservo.beatl)={vdd}
 
@@ -196,7 +197,7 @@ proc ::bench::servo_start {} {
 op
 let trip_level = v(trip)
 alterparam trip0 = $&trip_level
-reset}
+reset}]
 }
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval ::measure {
-    namespace export read_wave edges clock_figures worst_error main
+    namespace export read_wave edges clock_figures worst_error last_bad_cycle doubled main
 
     # Decimal numbers only, because Tcl reads a bare 010 as octal
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -458,6 +458,63 @@ proc ::measure::clock_figures {wave period vdd start cycles} {
         spur_f0_dbc  [line_dbc $line1 $line2] \
         spur_3f0_dbc [line_dbc $line3 $line2] \
         spur_4f0_dbc [line_dbc $line4 $line2]]
+}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# End, at its closing rising edge, of the last output cycle after `from`
+# that is bad: a period off T/2 by more than 10 %, a duty outside `low` to
+# `high` %, or no falling edge inside it. A wave that ends more than 0.6 T after its last rising edge
+# is bad to `stop`. `from` itself is returned when every cycle is good.
+proc ::measure::last_bad_cycle {rises falls from stop period {low 48.0} {high 52.0}} {
+    variable period_tolerance
+    set half [expr {$period/2}]
+    set last_bad $from
+    set previous $from
+    foreach rise $rises {
+        if {$rise <= $from} continue
+        set high_end ""
+        foreach fall $falls {
+            if {$fall > $previous} { set high_end $fall; break }
+        }
+        set cycle [expr {$rise - $previous}]
+        set bad [expr {abs($cycle - $half) > $period_tolerance*$half}]
+        if {$high_end eq "" || $high_end >= $rise} {
+            set bad 1
+        } elseif {!$bad} {
+            set duty [expr {100.0*($high_end - $previous)/$cycle}]
+            set bad [expr {$duty < $low || $duty > $high}]
+        }
+        if {$bad} { set last_bad $rise }
+        set previous $rise
+    }
+    if {$stop - $previous > 1.2*$half} {
+        set last_bad $stop
+    }
+    return $last_bad
+}
+
+# 1 when `from` to `to` holds two rising edges an input period, each period
+# within T/2 +- 10 %, and no gap of more than 0.6 T at its end.
+proc ::measure::doubled {rises from to period} {
+    variable period_tolerance
+    set half [expr {$period/2}]
+    set inside {}
+    foreach rise $rises {
+        if {$rise >= $from && $rise <= $to} { lappend inside $rise }
+    }
+    if {[llength $inside] < 2*int(($to - $from)/$period + 1e-9) - 1} {
+        return 0
+    }
+    foreach rise [lrange $inside 0 end-1] next [lrange $inside 1 end] {
+        if {abs($next - $rise - $half) > $period_tolerance*$half} { return 0 }
+    }
+    if {$to - [lindex $inside end] > 1.2*$half} {
+        return 0
+    }
+    return 1
 }
 
 # ------------------------------------------------------------------------------

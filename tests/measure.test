@@ -453,5 +453,77 @@ test cases-current {the committed cases match their script} -body {
     set stale
 } -result {}
 
+# ------------------------------------------------------------------------------
+# Settling and doubling of an edge list
+# ------------------------------------------------------------------------------
+# Rising edges every T/2 from T/2, each high for `duty` % of its cycle; the
+# duties of cycles listed in `odd` replace the default, by index.
+proc doubled_edges {count {duty 50.0} {odd {}}} {
+    set half [expr {$::period/2}]
+    set rises {}
+    set falls {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$index*$half}]
+        set high $duty
+        if {[dict exists $odd $index]} { set high [dict get $odd $index] }
+        lappend falls [expr {$start + $high/100.0*$half}]
+        lappend rises [expr {$start + $half}]
+    }
+    return [list $rises $falls]
+}
+
+test settle-good {a doubled 50 % wave has no bad cycle after its start} -body {
+    lassign [doubled_edges 64] rises falls
+    measure::last_bad_cycle $rises $falls 0.0 [expr {32*$period}] $period
+} -result 0.0
+
+test settle-last-of-two {the later of two bad cycles is returned, whichever is worse} -body {
+    lassign [doubled_edges 64 50.0 {5 40.0 20 47.5}] rises early_worse
+    lassign [doubled_edges 64 50.0 {5 47.5 20 40.0}] rises late_worse
+    set stop [expr {32*$period}]
+    list [format %.4f [expr {[measure::last_bad_cycle $rises $early_worse 0.0 $stop $period]/$period}]] \
+         [format %.4f [expr {[measure::last_bad_cycle $rises $late_worse 0.0 $stop $period]/$period}]]
+} -result {10.5000 10.5000}
+
+test settle-high-duty {a cycle above the window is bad too} -body {
+    lassign [doubled_edges 64 50.0 {30 52.5}] rises falls
+    format %.4f [expr {[measure::last_bad_cycle $rises $falls 0.0 [expr {32*$period}] $period]/$period}]
+} -result 15.5000
+
+test settle-undoubled {a 16 MHz square is bad to its last edge} -body {
+    set rises {}
+    set falls {}
+    for {set index 1} {$index <= 32} {incr index} {
+        lappend falls [expr {($index - 0.5)*$period}]
+        lappend rises [expr {$index*$period}]
+    }
+    format %.4f [expr {[measure::last_bad_cycle $rises $falls 0.0 [expr {32*$period}] $period]/$period}]
+} -result 32.0000
+
+test settle-stopped {a wave that stops before the run's end is bad to the end} -body {
+    lassign [doubled_edges 40] rises falls
+    set stop [expr {32*$period}]
+    expr {[measure::last_bad_cycle $rises $falls 0.0 $stop $period] == $stop}
+} -result 1
+
+test doubled-good {a doubled wave is doubled} -body {
+    lassign [doubled_edges 64] rises falls
+    measure::doubled $rises [expr {16*$period}] [expr {32*$period}] $period
+} -result 1
+
+test doubled-undoubled {a 16 MHz square and a doubled wave with one edge removed are not} -body {
+    set square {}
+    for {set index 1} {$index <= 32} {incr index} { lappend square [expr {$index*$period}] }
+    lassign [doubled_edges 64] rises falls
+    set gapped [lreplace $rises 40 40]
+    list [measure::doubled $square [expr {16*$period}] [expr {32*$period}] $period] \
+         [measure::doubled $gapped [expr {16*$period}] [expr {32*$period}] $period]
+} -result {0 0}
+
+test doubled-stopped {a doubled wave that stops early is not doubled to the end} -body {
+    lassign [doubled_edges 58] rises falls
+    measure::doubled $rises [expr {16*$period}] [expr {32*$period}] $period
+} -result 0
+
 file delete -force $scratch
 cleanupTests
