@@ -6,7 +6,7 @@ CONFIG   := signoff/doubler.toml
 CORNER   ?= tt
 TRIM_AT  := --at temp=27 --at vdd=1.2
 
-.PHONY: test unit doubler bench trim trim-crossings mismatch-trim auto-trim model-params sweep drift curves plots lock clean
+.PHONY: test unit doubler bench trim trim-crossings mismatch-trim auto-trim model-params sweep drift curves curves-startup plots lock clean
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -105,6 +105,9 @@ drift: layout
 # from the model's frequency sweep (model/sweep.txt).
 curves: layout
 	$(SIGNOFF) sim $(CONFIG) curves --corner tt
+
+curves-startup: layout
+	$(SIGNOFF) sim $(CONFIG) curves_startup --corner tt
 
 plots:
 	tclsh doc/plots.tcl

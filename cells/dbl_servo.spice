@@ -93,16 +93,17 @@ XCBP  vdd  vbp cap_cmim w=5u l=5u   ; 37 fF against clock kick
 * Fold sink gate, two pmos units into a cascoded nmos unit. Every current of
 * the transconductor then comes from vbp and they rise together at power-up,
 * so out sees no net current while vbp settles.
-XMPF1 vfn  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, 80 nA with XMPF2
-XMPF2 vfn  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit
+XMPF1 fpc  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, 80 nA with XMPF2
+XMPF2 fpc  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit
+XMPFC vfn  vcn   fpc   vdd sg13_lv_pmos w=1u l=1u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; cascode, XMPF1 and XMPF2 then see about the tail's drain voltage
 XMNFC vfn  vcn   fnc   vss sg13_lv_nmos w=2u l=1u   ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; cascode, as XMNBC
 XMNFD fnc  vfn   vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; nmos unit, diode through its cascode
 
 * ------------------------------------------------------------------------------
 * Start-up of vbp
 * ------------------------------------------------------------------------------
-* After a ramp vbp sits at vdd through its gates and XCBP, and 80 nA would
-* take microseconds to pull it down. A pmos unit against a stack of four
+* After a ramp vbp sits at vdd through its gates and XCBP, and the mirror
+* alone takes most of a microsecond to pull it down. A pmos unit against a stack of four
 * nmos units tells when the mirror carries half of its current; until then
 * XMNSU pulls vbp down with a few microamps, and it is off in operation.
 XMPSS rdy  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, 40 nA when up
@@ -118,8 +119,7 @@ XMNSU vbp  rdyb  vss   vss sg13_lv_nmos w=0.3u  l=1u   ad=0.1p  as=0.1p  pd=1.28
 * Transconductor
 * ------------------------------------------------------------------------------
 * Only the qd side of the pair reaches out, folded through a cascode. The
-* mirrors carry bias alone, so they are large for matching and their poles do
-* not enter the loop. Out balances when the pair splits the tail equally and
+* mirrors carry bias alone, so their poles do not enter the loop. Out balances when the pair splits the tail equally and
 * the fold sink takes the tail less the output source.
 XMPT1 tail vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, tail 80 nA with XMPT2
 XMPT2 tail vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit

@@ -210,3 +210,90 @@ is named.
      - ``span`` row of ``dbl_line``, ``trim/duty_by_code.csv``, ``duty``
        row (pending)
 
+
+4. Findings on the servo circuit and on start-up
+================================================
+
+The servo circuit was run outside its benches' settled starts (a 29 us
+start-up run with the bias nodes probed, a late and a growing sine, the held
+code at supply and temperature points outside CI's corners, and the bench
+library's error check on a deck with an error). A third review of the
+start-up rules and the segmented trim followed, working cases by hand from
+the netlists. The findings, the fix taken and the run that covers each are
+listed in the following table. Findings 24 and 29 concern the trim
+resolution, which is not yet changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21. The servo's bias has a zero-current state, and the doubler never
+       starts after a supply ramp.
+     - High
+     - The cascode gate is a tap of the reference string, the bias units
+       are small, and a start-up pull-down on ``vbp`` conducts until a pmos
+       unit carries about half its current (failure note 5.5). The
+       start-up bench prints whether its last microsecond is doubled and
+       saves the bias, release, correction and ``qd`` nodes.
+     - ``servo_start`` row and its planted fault
+       (``tests/faults/servo_no_startup.patch``), ``startup`` and
+       ``startup_doubled`` rows at every corner
+   * - 22. The correction can leave the triangle, and nothing pulls it back.
+     - High
+     - With its bias alive the servo pulls back from either clamp. No
+       watchdog resets the correction (finding 28).
+     - ``servo_recovery`` row (slow_hot, 20 MHz, ``servo.tcl -recovery``),
+       ``input_return`` rows
+   * - 23. The bench library's error check never fires, because ``\b`` is a
+       backspace in Tcl.
+     - High
+     - The pattern uses ``\y`` (failure note 3.15).
+     - ``tests/bench.test``: a log and a deck with an error line fail, clean
+       ones pass
+   * - 24. The code steps are coarse and uneven, and the held code drifts
+       with supply.
+     - High
+     - Not changed with the start-up work. The segmented code map of the
+       plan is open.
+     - ``trim/duty_by_code.csv``, ``duty`` row, ``signoff/pending``
+   * - 25. CI does not fit a 2-core machine.
+     - Medium
+     - The CPU time of CI and of each bench is recorded in the README;
+       the no-input run is replaced by a shorter one from a settled state at
+       two corners, and the start-up bias bench runs in about 15 s.
+     - README section 2.4, ``signoff/pending`` while over 150 CPU minutes
+   * - 26. The servo's bias cannot settle within 0.5 us with 640 um2 of gate
+       on ``vbp``.
+     - High
+     - Units of 5 um2 and an eight-unit diode put C/gm on ``vbp`` near
+       0.1 us; the legs settle inside 5 % 0.09 to 0.30 us after vdd reaches
+       1.08 V (failure notes 5.5, 5.10).
+     - ``servo_start`` row
+   * - 27. The activity detector holds too long after the input stops and
+       releases too early after it returns.
+     - High
+     - Two beat nodes flag a missing edge within about 100 ns and empty the
+       release node, and the release also waits for the bias (failure note
+       5.7). The coupling network is not parked at ``trip`` while the servo
+       is held, because that needs switches inside the drawn delay element.
+     - ``input_absent`` and ``input_return`` rows (slow_cold, fast_cold),
+       ``signoff/pending`` for the parking
+   * - 28. A watchdog that returns the correction to zero locks out a
+       4 sigma part.
+     - High
+     - There is no watchdog.
+     - ``servo_recovery`` row
+   * - 29. Uniform steps cannot meet the quantization budget with the span
+       held.
+     - High
+     - Not changed with the start-up work. The segmented code map is open.
+     - ``signoff/pending``
+   * - 30. The CPU budget left out the input-return bench.
+     - Medium
+     - The input-return bench starts from a settled state, keeps the
+       absence to 2.5 us and runs at slow_cold and fast_cold.
+     - Run times in the README
