@@ -38,7 +38,7 @@ XSERVO qd sq trip bias_dl vdd 0 dbl_servo
 
 .control
 set num_threads=1
-save v(vdd) v(xservo.vbp) v(xservo.rdy) @n.xservo.xmpbd.nsg13_lv_pmos[ids] @n.xservo.xmnfd.nsg13_lv_nmos[ids]
+save v(vdd) v(xservo.vbp) @n.xservo.xmpbd.nsg13_lv_pmos[ids] @n.xservo.xmnfd.nsg13_lv_nmos[ids]
 tran 0.1n 2.5u 0 0.3n
 
 * Mirror reference and fold sink legs

@@ -63,79 +63,51 @@ XRB3  rb2  rb3   vss rppd w=0.5u l=147u b=0   ; same unit
 XRB4  rb3  rb4   vss rppd w=0.5u l=147u b=0   ; same unit
 XRB5  rb4  rb5   vss rppd w=0.5u l=147u b=0   ; same unit
 XRB6  rb5  rb6   vss rppd w=0.5u l=147u b=0   ; same unit
-XRB7  rb6  vcn   vss rppd w=0.5u l=147u b=0   ; same unit
-XRB8  vcn  vbn   vss rppd w=0.5u l=147u b=0   ; same unit, its drop lifts the cascode gate
-XMNBD vbn  vbn   vss  vss sg13_lv_nmos w=10u l=10u ng=20   ; 1.6 uA, twenty fingers of the nmos unit so the mirror ratios hold at every corner
+XRB7  rb6  rb7   vss rppd w=0.5u l=147u b=0   ; same unit
+XRB8  rb7  vbn   vss rppd w=0.5u l=147u b=0   ; same unit
+XMNBD vbn  vbn   vss  vss sg13_lv_nmos w=10u l=10u ad=3.4p as=3.4p pd=20.68u ps=20.68u   ; 1.6 uA, twenty times the unit's W/L
 XCBN  vbn  vss cap_cmim w=5u l=5u   ; 37 fF against clock kick
 
-* The cascode gate is the reference string's last tap, so no gate of the
-* transconductor depends on vbp alone. A cascode made from vbp held the
-* whole bias at zero current after a supply ramp.
-XMNBC vbp  vcn   legc  vss sg13_lv_nmos w=2u l=1u   ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; cascode, legc near 0.2 V
-XMNBM legc vbn   vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; nmos unit, four make the 320 nA diode current
-XMNBM2 legc vbn   vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; same unit
-XMNBM3 legc vbn   vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; same unit
-XMNBM4 legc vbn   vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; same unit
-XMPBD vbp  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, eight make the diode, 40 nA each
-XMPBD2 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
-XMPBD3 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
-XMPBD4 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
-XMPBD5 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
-XMPBD6 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
-XMPBD7 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
-XMPBD8 vbp vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; same unit
+XMNBC vbp  vcn   legc  vss sg13_lv_nmos w=2u l=1u   ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; cascode at XMNC's current density, so legc sits at the fold node
+XMNBM legc vbn   vss   vss sg13_lv_nmos w=2u l=40u  ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; nmos unit, 80 nA
+XMPBD vbp  vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit, 40 nA
+XMPBE vbp  vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; second unit of the diode
 XCBP  vdd  vbp cap_cmim w=5u l=5u   ; 37 fF against clock kick
-
-* Units of 5 um2 and a diode of eight units keep C/gm of vbp near 0.1 us.
-* Units of 80 um2 on a two-unit diode took microseconds to settle after a
-* start.
 
 * Fold sink gate, two pmos units into a cascoded nmos unit. Every current of
 * the transconductor then comes from vbp and they rise together at power-up,
 * so out sees no net current while vbp settles.
-XMPF1 fpc  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, 80 nA with XMPF2
-XMPF2 fpc  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit
-XMPFC vfn  vcn   fpc   vdd sg13_lv_pmos w=1u l=1u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; cascode, XMPF1 and XMPF2 then see about the tail's drain voltage
+XMPF1 vfn  vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit, 80 nA with XMPF2
+XMPF2 vfn  vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit
 XMNFC vfn  vcn   fnc   vss sg13_lv_nmos w=2u l=1u   ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; cascode, as XMNBC
-XMNFD fnc  vfn   vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; nmos unit, diode through its cascode
+XMNFD fnc  vfn   vss   vss sg13_lv_nmos w=2u l=40u  ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; nmos unit, diode through its cascode
 
-* ------------------------------------------------------------------------------
-* Start-up of vbp
-* ------------------------------------------------------------------------------
-* After a ramp vbp sits at vdd through its gates and XCBP, and the mirror
-* alone takes most of a microsecond to pull it down. A pmos unit against a stack of four
-* nmos units tells when the mirror carries half of its current; until then
-* XMNSU pulls vbp down with a few microamps, and it is off in operation.
-XMPSS rdy  vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, 40 nA when up
-XMNSS1 rdy  vbn  stk1  vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; four nmos units in series, 20 nA
-XMNSS2 stk1 vbn stk2  vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; second of the stack
-XMNSS3 stk2 vbn stk3  vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; third of the stack
-XMNSS4 stk3 vbn vss   vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; fourth of the stack
-XMNSI rdyb rdy   vss   vss sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; long, little crowbar current on a slow rdy
-XMPSI rdyb rdy   vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u  ; as XMNSI
-XMNSU vbp  rdyb  vss   vss sg13_lv_nmos w=0.3u  l=1u   ad=0.1p  as=0.1p  pd=1.28u ps=1.28u  ; start-up pull-down, a few uA
+* Cascode gate, a weak diode on one pmos unit
+XMPCB vcn  vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit, 40 nA
+XMNCB vcn  vcn   vss   vss sg13_lv_nmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; puts the fold node near 0.2 V
 
 * ------------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------------
 * Only the qd side of the pair reaches out, folded through a cascode. The
-* mirrors carry bias alone, so their poles do not enter the loop. Out balances when the pair splits the tail equally and
+* mirrors carry bias alone, so they are large for matching and their poles do
+* not enter the loop. Out balances when the pair splits the tail equally and
 * the fold sink takes the tail less the output source.
-XMPT1 tail vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, tail 80 nA with XMPT2
-XMPT2 tail vbp   vdd   vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit
+XMPT1 tail vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit, tail 80 nA with XMPT2
+XMPT2 tail vbp   vdd   vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit
 
 XMPA  fold sensp tail  vdd sg13_lv_pmos w=1u l=10u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; qd side, 1 mV sigma for the pair
 XMPB  foldb sensn tail vdd sg13_lv_pmos w=1u l=10u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; complement side, current dumped
 
-XMNF  fold vfn   vss  vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; nmos unit, fold sink 80 nA
-XMNFB foldb vfn  vss  vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; as XMNF, so both pair drains sit alike
+XMNF  fold vfn   vss  vss sg13_lv_nmos w=2u l=40u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; nmos unit, fold sink 80 nA
+XMNFB foldb vfn  vss  vss sg13_lv_nmos w=2u l=40u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; as XMNF, so both pair drains sit alike
 XMNCB2 vdd vcn   foldb  vss sg13_lv_nmos w=1u l=1u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; as XMNC
 XMNC  casc vcn   fold   vss sg13_lv_nmos w=1u l=1u  ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; cascode
 XMNDE out  act   dnsw   vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; opens while the detector holds
 XMNDS dnsw loo   casc   vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; opens at the lower limit
 
 XMPUS upsrc hio  vdd   vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; opens at the upper limit
-XMPU  upsw  vbp  upsrc vdd sg13_lv_pmos w=1u l=5u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pmos unit, 40 nA into out
+XMPU  upsw  vbp  upsrc vdd sg13_lv_pmos w=4u l=20u  ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; pmos unit, 40 nA into out
 XMPUE out   actb upsw  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; opens while the detector holds
 
 * Until the first clock edges, out and the integrator are tied to trip, so the
@@ -184,50 +156,25 @@ XMPLM loo    lod  vdd    vdd sg13_lv_pmos w=1u l=2u  ad=0.34p as=0.34p pd=2.68u 
 * ------------------------------------------------------------------------------
 * Activity detector on sq
 * ------------------------------------------------------------------------------
-* Two beat nodes, one recharged while sq is high and one while it is low,
-* each drained by a mirror leg. A sq stuck at either level lets one of them
-* fall within about 100 ns, which raises missing. missing holds the servo at
-* once and empties the slow release node, so every start and every return of
-* the input waits about 40 cycles for the coupling network to settle.
+* Each clock cycle moves the pump capacitor's charge from vdd onto active,
+* and a mirror leg drains it. The servo is released about 40 cycles after the
+* first edges, once the coupling network has settled through trip. With sq
+* static either switch is off, active falls below the threshold in about
+* 3 us, and out is tied back to trip, so the core sees no relaxation
+* oscillation.
 XMNCI clockb clock vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum, light load on sq
 XMPCI clockb clock vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; twice the nmos
-
-XMPBH beath  clockb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; recharges while sq is high
-XCBH  beath  vss cap_cmim w=5u l=5u     ; 37 fF
-XMNBH beath  vbn    vss vss sg13_lv_nmos w=0.3u l=2u  ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; 240 nA, to mid-rail in about 100 ns
-XMPBL beatl  clock  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; recharges while sq is low
-XCBL  beatl  vss cap_cmim w=5u l=5u     ; 37 fF
-XMNBL beatl  vbn    vss vss sg13_lv_nmos w=0.3u l=2u  ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; as XMNBH
-
-* missing is the NAND of the two beats.
-XMNM1 missing beath nm1  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; series pair
-XMNM2 nm1     beatl vss  vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; series pair
-XMPM1 missing beath vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; minimum
-XMPM2 missing beatl vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; minimum
-
-* Slow release. Each clock cycle moves the pump capacitor's charge from vdd
-* onto active, and a mirror leg drains it.
 XMPP1 pump   clock  vdd    vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; charges the pump while sq is low
 XMPP2 active clockb pump   vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; shares it onto active while sq is high
-XCP   pump   vss cap_cmim w=5u l=5u     ; 37 fF, about 14 cycles of pump time constant on active
-XCA   active vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF
-XMNAL active vbn  vss vss sg13_lv_nmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; 12 nA leak, missing does the fast reset
-XMNAR active missing vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; empties active while an edge is missing
+XCP   pump   vss cap_cmim w=5u l=5u     ; 37 fF, about 0.6 uA of pump at 16 MHz
+XCA   active vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF, about 40 cycles before the release
+XMNAL active vbn  vss vss sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; 80 nA leak
 
-* Slow input, so the first inverter is long and weak.
-XMNA1 activeb active vss vss sg13_lv_nmos w=0.15u l=1u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; weak, slow input
-XMPA1 activeb active vdd vdd sg13_lv_pmos w=0.3u  l=1u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; weak, slow input
-
-* act is the NOR of activeb, missing and rdyb: the servo runs only with its
-* bias up, edges arriving and the release count done.
-XMNG1 act  activeb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
-XMNG2 act  missing vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
-XMNG3 act  rdyb    vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
-XMPG1 ng1  activeb vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; three in series
-XMPG2 ng2  missing ng1 vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; three in series
-XMPG3 act  rdyb    ng2 vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.88u ps=1.88u   ; three in series
-XMNA2 actb act vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
-XMPA2 actb act vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; minimum
+* Slow input, so the first inverter is long and weak; the second squares it.
+XMNA1 actb   active vss vss sg13_lv_nmos w=0.15u l=1u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; weak, slow input
+XMPA1 actb   active vdd vdd sg13_lv_pmos w=0.3u  l=1u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; weak, slow input
+XMNA2 act    actb   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
+XMPA2 act    actb   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; minimum
 
 * ------------------------------------------------------------------------------
 * Wire estimates

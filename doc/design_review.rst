@@ -234,18 +234,17 @@ resolution, which is not yet changed.
    * - 21. The servo's bias has a zero-current state, and the doubler never
        starts after a supply ramp.
      - High
-     - The cascode gate is a tap of the reference string, the bias units
-       are small, and a start-up pull-down on ``vbp`` conducts until a pmos
-       unit carries about half its current (failure note 5.5). The
-       start-up bench prints whether its last microsecond is doubled and
-       saves the bias, release, correction and ``qd`` nodes.
-     - ``servo_start`` row and its planted fault
-       (``tests/faults/servo_no_startup.patch``), ``startup`` and
-       ``startup_doubled`` rows at every corner
+     - A rebuilt bias (cascode gate from the reference string, small units,
+       a start-up pull-down on ``vbp``) started at every corner but raised
+       the untrimmed alternation to 4.30 points against 3, so it is not
+       kept (failure note 5.5). The start-up bench prints whether its last
+       microsecond is doubled and saves the bias, release, correction and
+       ``qd`` nodes, and ``servo_start`` ramps the bias alone.
+     - ``startup``, ``startup_doubled`` and ``servo_start`` rows (pending)
    * - 22. The correction can leave the triangle, and nothing pulls it back.
      - High
-     - With its bias alive the servo pulls back from either clamp. No
-       watchdog resets the correction (finding 28).
+     - No watchdog resets the correction (finding 28). With a dead bias the
+       servo cannot pull back, so this waits on finding 21.
      - ``servo_recovery`` row (slow_hot, 20 MHz, ``servo.tcl -recovery``),
        ``input_return`` rows
    * - 23. The bench library's error check never fires, because ``\b`` is a
@@ -262,26 +261,27 @@ resolution, which is not yet changed.
      - ``trim/duty_by_code.csv``, ``duty`` row, ``signoff/pending``
    * - 25. CI does not fit a 2-core machine.
      - Medium
-     - The CPU time of CI and of each bench is recorded in the README;
-       the no-input run is replaced by a shorter one from a settled state at
-       two corners, and the start-up bias bench runs in about 15 s.
-     - README section 2.4, ``signoff/pending`` while over 150 CPU minutes
+     - The CPU time of CI is recorded in the README. The no-input run is
+       replaced by a shorter one from a settled state at two corners, and
+       the bias start bench runs in about 15 s. CI still takes about 210
+       CPU minutes.
+     - README section 2.4, ``signoff/pending``
    * - 26. The servo's bias cannot settle within 0.5 us with 640 um2 of gate
        on ``vbp``.
      - High
-     - Units of 5 um2 and an eight-unit diode put C/gm on ``vbp`` near
-       0.1 us; the legs settle inside 5 % 0.09 to 0.30 us after vdd reaches
-       1.08 V (failure notes 5.5, 5.10).
-     - ``servo_start`` row
+     - Units of 5 um2 and an eight-unit diode settled in 0.09 to 0.30 us in
+       the rebuilt bias, which was not kept (finding 21); units of 20 um2
+       took 1.25 us.
+     - ``servo_start`` row (pending)
    * - 27. The activity detector holds too long after the input stops and
        releases too early after it returns.
      - High
-     - Two beat nodes flag a missing edge within about 100 ns and empty the
-       release node, and the release also waits for the bias (failure note
+     - A missing-edge detector of two beat nodes and a release gated on the
+       bias were part of the rebuilt bias and are not kept (failure note
        5.7). The coupling network is not parked at ``trip`` while the servo
        is held, because that needs switches inside the drawn delay element.
      - ``input_absent`` and ``input_return`` rows (slow_cold, fast_cold),
-       ``signoff/pending`` for the parking
+       ``signoff/pending``
    * - 28. A watchdog that returns the correction to zero locks out a
        4 sigma part.
      - High

@@ -235,9 +235,9 @@ The bench library matched ngspice's error lines with ``\b`` in a Tcl
 regular expression, where ``\b`` is a backspace, so no error line ever
 failed a run. A deck whose ``wrdata`` named a missing vector logged
 ``Error: no such vector`` and its bench still printed a figure. The pattern
-now uses ``\y``, tests run a deck with and without an error through
-ngspice, and the first runs after the change stopped on the ``.ic`` lines
-that named servo nodes an older netlist did not have.
+now uses ``\y``, and tests run a deck with and without an error through
+ngspice. The first runs after the change stopped on ``.ic`` lines that named
+servo nodes a netlist did not have, which the old check had let pass.
 
 4. Delay line
 =============
@@ -318,40 +318,52 @@ again, because the loop bench's tones reach the true divider only through
 
 5.5 Start-up
 ------------
-The first servo circuit never started. It was first read as a slow start,
-because the 6.5 us start-up bench ended 5.48 to 5.5 us after the ramp with
-its last cycles still outside the window. A 29 us run at tt with the bias
-nodes probed showed a dead start instead: ``vbp`` followed vdd up through its
-gates and decoupling capacitor and stayed 15 to 50 mV below it, and the
-cascode gate ``vcn`` was made from a pmos unit on ``vbp``, so no leg carried
-current and the whole bias sat in a zero-current state. The activity
-detector released the servo a few cycles after ``sq`` reached full swing,
-the correction drifted to the clamp beyond the triangle's peak at the gate,
-and ``qd`` stuck high for the rest of the run. ``clk_out`` was the undoubled
-16 MHz clock. Every other whole-circuit bench starts from an operating point
-in which the bias is on, so none of them saw it, and the no-input row passed
-only because the servo was dead.
+The servo circuit never starts. It was first read as a slow start, because
+the 6.5 us start-up bench ended 5.48 to 5.5 us after the ramp with its last
+cycles outside the window. A 29 us run at tt with the bias nodes probed
+showed a dead start instead: ``vbp`` follows vdd up through its gates and
+decoupling capacitor and stays 15 to 50 mV below it, and the cascode gate
+``vcn`` is made from a pmos unit on ``vbp``, so no leg carries current and
+the whole bias sits in a zero-current state. The activity detector releases
+the servo a few cycles after ``sq`` reaches full swing, the correction
+drifts to the clamp beyond the triangle's peak at the gate, and ``qd``
+sticks high for the rest of the run. ``clk_out`` is the undoubled 16 MHz
+clock. Every other whole-circuit bench starts from an operating point in
+which the bias is on, so none of them sees it, and the no-input row passed
+only because the servo was dead. The start-up bench now prints whether its
+last microsecond is doubled, and the ``servo_start`` bench ramps the servo
+and its bias alone.
 
-Four fixes tried on that circuit did not hold: a weak always-on pull-up on
+Four fixes tried on this circuit did not hold: a weak always-on pull-up on
 the cascode gate (it broke the zero-current state but moved the servo's
 balance by 0.9 points, note 5.4), a power-on pulse on ``vbp`` (it overshot
 to 0.13 V), a longer release, and a 3 uA kick on ``vbp`` until a pmos unit
 conducted. Each acted on ``vbp`` alone, while the loop through ``vcn`` could
-still rest at zero current, and 640 um2 of pmos gate on ``vbp`` took over a
+still rest at zero current, and 640 um2 of pmos gate on ``vbp`` takes over a
 microsecond to settle even after a perfect start.
 
-The bias was rebuilt. ``vcn`` is now the last tap of the 600 kOhm reference
-string, one 75 kOhm segment above ``vbn``, so no bias node depends on its own
-output. The pmos units are 1 by 5 um and the nmos units 0.5 by 10 um, the
-reference diode is twenty fingers of the nmos unit, and the pmos diode is
-eight units fed by four nmos units, so C/gm on ``vbp`` is about 0.1 us. A
-start-up pull-down on ``vbp`` conducts until a pmos unit carries more than a
-stack of four nmos units (about half of its current) and is off in
-operation. The servo is released only when that bias is up, edges arrive
-and the slow release count is done. The ``servo_start`` bench shows the
-mirror and fold legs inside 5 % of their final current 0.09 to 0.30 us after
-vdd reaches 1.08 V, and the planted fault that restores the first circuit's
-cascode gate and removes the pull-down leaves them dead.
+A rebuilt bias was then tried (notes 5.7 to 5.11) and is not kept. ``vcn``
+was the last tap of the 600 kOhm reference string, so no bias node depended
+on its own output, the mirror units were 1 by 5 um (pmos) and 0.5 by 10 um
+(nmos) with a reference diode of twenty unit fingers and a pmos diode of
+eight units, a start-up pull-down on ``vbp`` conducted until a pmos unit
+carried more than a stack of four nmos units, a cascode held the fold legs
+near the tail's drain voltage, and the release waited for the bias and for
+edges. In ``signoff run`` on a clean clone of commit b509c51 the whole
+doubler started and doubled at every corner (startup 4.05 us at tt, 5.40 at
+slow_hot, 3.07 at fast_cold, 4.32 at slow_cold), the bias legs settled
+within 5 % 0.09 to 0.30 us after vdd reached 1.08 V, a planted fault that
+restored the old cascode gate and dropped the pull-down left the bias dead
+at every corner, and amplifier_stability rose to 63.2 degrees at slow_hot
+(57.7 at slow_cold). Its small mirror units raised the servo's offset over
+mismatch, and the untrimmed alternation reached 4.30 points at 3 sigma
+against 3, a row the first circuit meets (1.55), so the first servo is kept
+and the start-up rows stay open. Units of 20 um2 brought the alternation of
+the first eight samples back to 0.40 to 0.89 points (against 0.90 to 1.86
+with 5 um2), but their bias overshot 43 times after the start-up pull-down
+and took 1.25 us to settle at tt. The servo's matching and its bias speed
+pull against each other at these currents, so the next attempt raises the
+mirror currents or drives the matched mirrors from a fast bias node.
 
 5.6 Phase margin at the slow corners
 ------------------------------------
@@ -372,13 +384,13 @@ amplifier_stability row stays open after these three attempts.
 
 5.7 Release after a count of edges
 ----------------------------------
-The first activity detector released the servo after its pump had charged a
-0.5 pF node past an inverter's threshold and held it for 3 to 6 us after the
-last edge, while the triangle ran to a rail and kicked the gate. Two beat
-nodes, one recharged while ``sq`` is high and one while it is low, each
-drained by 240 nA, now flag a missing edge within about 100 ns, and the
-flag empties the release node, so every return of the input waits for the
-release count again. A slower release (a 19 fF pump and a threshold near
+The activity detector releases the servo after its pump has charged a
+0.5 pF node past an inverter's threshold and holds it for 3 to 6 us after
+the last edge, while the triangle runs to a rail and kicks the gate. In the
+rebuilt bias of note 5.5 two beat nodes, one recharged while ``sq`` was high
+and one while it was low, each drained by 240 nA, flagged a missing edge
+within about 100 ns and emptied the release node, so every return of the
+input waited for the release count again. A slower release (a 19 fF pump and a threshold near
 0.6 vdd, about 25 cycles) was tried against the coupling network's kick and
 made the start slower at tt (5.46 us against 4.55 us with the faster count),
 because ``qd`` was static with zero correction until the servo itself pulled
@@ -386,7 +398,7 @@ the gate back, so the faster count was kept.
 
 5.8 A node name shared by two blocks of the servo
 -------------------------------------------------
-The first start-up stack used inner nodes ``rbn1`` to ``rbn3``, the names of
+In the rebuilt bias the first start-up stack used inner nodes ``rbn1`` to ``rbn3``, the names of
 the complement divider's inner nodes, so it loaded that divider. The servo
 balanced at 48.9 % of ``qd`` at tt, and the stack passed 0.55 of a unit
 where a quarter was meant. Renamed, the balance returned to 49.6 %.
@@ -397,24 +409,25 @@ A 10 by 10 um reference diode into 0.3 by 6 um units gave 22 nA a pmos unit
 at tt and 8.4 nA at slow_cold, where 40 nA was meant, because the narrow
 unit's threshold and the length effect move with the corner. The reference
 diode is now twenty fingers of the unit, so each unit carries 1/20 of the
-reference at every corner (38 nA at tt, 26 to 48 nA over the corners).
+reference at every corner (38 nA at tt, 26 to 48 nA over the corners) in
+the rebuilt bias.
 
 5.10 Start-up overshoot
 -----------------------
-With two diode units on ``vbp`` the start-up pull-down drove ``vbp`` 0.4 V
-below its level, and the diode's current then decayed from up to 18 times
-its final value, 30 % high at vdd's top at tt. A bench that only asked when
+In the rebuilt bias with two diode units on ``vbp`` the start-up pull-down
+drove ``vbp`` 0.4 V below its level, and the diode's current then decayed
+from up to 18 times its final value, 30 % high at vdd's top at tt. A bench that only asked when
 the current first reached 95 % read 0 us for it. The bench now takes the
-last point outside a 5 % band, and the eight-unit diode brings the peak
-after vdd reaches 1.08 V to within 7 % of the final current.
+last point outside a 5 % band, and the eight-unit diode brought the peak
+after vdd reached 1.08 V to within 7 % of the final current.
 
 5.11 Offset from channel-length modulation
 ------------------------------------------
 With 5 um pmos units the fold sink's pmos legs sat at 0.9 V of drain
-voltage, the tail at 0.4 V and the output source at 0.6 V, and the servo
-balanced at 49.67 to 49.81 % at tt, below the 49.7 % of its own row. A
-pmos cascode gated by ``vcn`` now holds the fold legs near the tail's drain
-voltage, and the balance is 49.90 to 50.06 % at tt.
+voltage, the tail at 0.4 V and the output source at 0.6 V, and the rebuilt
+servo balanced at 49.67 to 49.81 % at tt, below the 49.7 % of its own row.
+A pmos cascode gated by ``vcn`` held the fold legs near the tail's drain
+voltage, and the balance was 49.90 to 50.06 % at tt.
 
 
 6. Model

@@ -66,8 +66,6 @@ namespace eval ::settled {
         {xtop.xservo.rfn2    source {xtop.xservo.inb 0.5}}
         {xtop.xservo.sensn   source {xtop.xservo.inb 0.5}}
         {xtop.xservo.active  shape  -0.15}
-        {xtop.xservo.beath   shape  0}
-        {xtop.xservo.beatl   shape  0}
         {xtop.amp_out        shape  {}}
         {xtop.xdelay.amp     shape  {}}
     }
