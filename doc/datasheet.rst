@@ -181,11 +181,15 @@ slow_cold (ss, 1.08 V, −40 C, wcs passives). Each process is trimmed at
 ----------------------
 
 Every figure in the following table comes from ``signoff run`` in the CI
-run on a clean clone of commit d669182. The delay element and the delay line
+run on a clean clone of commit 12a8ab1, where the rows that were already
+there read as in the run of commit d669182. The delay element and the delay line
 were simulated from their extracted layouts (capacitance only) and the other
 leaves from their schematics with wire estimates, which is marked extracted.
 The codes are those of section 5. A dash marks a row that is judged at tt
-alone.
+alone, or, for the servo recovery and input rows, at the corners named in
+its row. The rows startup_doubled, servo_start, servo_recovery, input_absent
+and input_return were first taken from ``signoff sim`` runs of the same
+cells, and the CI run gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -415,14 +419,46 @@ the following table.
      - —
      - extracted
      - met
-   * - no_input, edges in 10 us
-     - 0
+   * - startup_doubled, last microsecond doubled
+     - 1
      - 0
      - 0
      - 0
      - 0
      - extracted
+     - not met, the servo's bias is dead after the ramp
+   * - servo_start (us)
+     - ≤ 0.5
+     - 1.60
+     - 1.50
+     - 1.68
+     - 1.50
+     - schematic
+     - not met, bias legs under 1 nA at the run's end
+   * - servo_recovery, 20 MHz (us)
+     - ≤ 5
+     - —
+     - 5.2
+     - —
+     - —
+     - extracted
+     - not met, ``qd`` static at the run's end
+   * - input_absent, edges
+     - 0
+     - —
+     - —
+     - 0
+     - 0
+     - extracted
      - met
+   * - input_return (us)
+     - ≤ 5
+     - —
+     - —
+     - 3.14
+     - 5.35
+     - extracted
+     - not met at slow_cold
    * - untrimmed_alternation, 30 samples (points)
      - ≤ 3
      - up to 1.55
@@ -477,8 +513,10 @@ output cycle counts as doubled when its period is within 10 % of 31.25 ns.
 
 The doubler does not start. ``qd`` toggles from 0.35 to 0.58 us after the
 ramp and then stops, and ``clk_out`` carries the undoubled 16 MHz reference,
-near 50 % duty, to the end of the run. This is why the startup row of
-section 4.1 is not met at any corner (see the design failures, section 5.5).
+near 50 % duty, to the end of the run. The servo's bias rests at zero
+current after the ramp, so the servo never pulls the correction back. This
+is why the startup row of section 4.1 is not met at any corner (see the
+design failures, section 5.5).
 
 .. figure:: startup.png
 

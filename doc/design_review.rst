@@ -169,7 +169,9 @@ is named.
      - Medium
      - An activity detector on ``sq`` ties the correction to ``trip`` when
        no edges arrive. The correction is reset rather than held.
-     - ``no_input`` row: 0 edges in 10 us at tt
+     - ``input_absent`` row: no edge while the sine is stopped for 2.5 us
+       from a settled state, at slow_cold and fast_cold (the no-input bench
+       it replaces passed only because the servo's bias was dead)
    * - 16. The run-time budget breaks with the servo.
      - Medium
      - One multi-tone loop run per corner, the servo's correction from the

@@ -72,7 +72,7 @@ The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) 
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit d669182, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 12a8ab1 (the rows that were already there read as in the run of commit d669182), with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
 
 The specification's rows are given in the following table.
 
@@ -109,12 +109,20 @@ The project's own rows are given in the following table.
 | servo_balance_tt | 49.7 to 50.3 %, no offset | 49.75 | — | — | — | met |
 | servo_settling | ≤ 3.4 us | 3.19 | 3.45 | 3.44 | 2.90 | missed at slow_hot and fast_cold (pending) |
 | servo_power | ≤ 10 uW | 4.28 | — | — | — | met |
-| no_input | 0 edges | 0 | 0 | 0 | 0 | met |
+| startup_doubled | 1 (last microsecond doubled) | 0 | 0 | 0 | 0 | missed (pending) |
+| servo_start | ≤ 0.5 us | 1.60 (dead) | 1.50 (dead) | 1.68 (dead) | 1.50 (dead) | missed (pending) |
+| servo_recovery | ≤ 5 us, 20 MHz | — | 5.2 (not recovered) | — | — | missed (pending) |
+| input_absent | 0 edges | — | — | 0 | 0 | met |
+| input_return | ≤ 5 us | — | — | 3.14 | 5.35 | missed at slow_cold (pending) |
 | untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.55 (mean + 3σ) | — | — | — | met |
 
 The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner, and at 27 C and 1.2 V the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) and its smallest code step 0.28 ns at ff (0.49 ns at tt, 0.79 ns at ss, own row `line_step`, at least 0.1 ns) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Four planted faults are caught: the servo's swapped inputs fail `servo_balance_tt` (49.16 %), a removed substrate tie in the delay element fails the LU.b rule, the code lanes of bits 2 and 3 crossed at the line's first switch pair, rebuilt by `make layout` in the copy, fail `line_step` (−1.93 ns at tt, and the per-code delays that the model reads move), and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
 
-The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold, and the doubler does not settle within 5 us after the supply ramp with the servo in the loop (`doc/failures.rst`, section 5.5). The start-up row is therefore open at every corner.
+The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold.
+
+The doubler does not start after a supply ramp. The servo's pmos bias follows vdd up and its cascode gate is made from that same node, so the transconductor rests at zero current, the correction drifts to a clamp beyond the triangle and `qd` stops. The last microsecond of the start-up run is the undoubled 16 MHz clock at every corner, and the `servo_start` bench, which ramps the servo and its bias alone, finds both bias legs under 1 nA (`doc/failures.rst`, section 5.5). The whole-circuit benches start from an operating point in which the bias is on, so their figures describe a part that has started. A rebuilt bias with its cascode gate tapped from the reference string, small mirror units and a start-up pull-down started at every corner (startup 3.07 to 5.40 us, bias settled 0.09 to 0.30 us after vdd reached 1.08 V, in `signoff run` on a clean clone of commit b509c51), but its small mirrors raised the untrimmed alternation to 4.30 points at 3 sigma against the 3-point row that this servo meets, so it was not kept. The start-up, bias, recovery and input-return rows stay open.
+
+The `input_return` bench starts from a settled state, stops the sine for 2.5 us at a zero crossing and returns it. With the crystal stopped `clk_out` makes no edge at slow_cold and fast_cold. After the return every cycle is inside 48 to 52 % after 3.14 us at fast_cold and 5.35 us at slow_cold, against 5 us. The delay element's coupling network is not parked while the servo is held, so the triangle's run to a rail kicks the amplifier's gate on both edges of the absence.
 
 The logic rows come from the same run. `logic` runs the controller's reset test in Icarus and its closed loop around the model at the model's parameters for each corner (`model/corners/`), where the search ends on the static code of each corner (8, 8, 7, 8) and every cycle after `done` is inside 48 to 52 % in the model. `flow` routes the controller through the kit's stock OpenROAD flow with slow and fast Liberty on a 60 by 60 um core.
 
@@ -206,19 +214,21 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 
 | Run | CPU time | Budget |
 |---|---|---|
-| whole-circuit run (`doubler`), 32 cycles | 183 s at tt, 175 to 204 s at the other corners (shared); 255 s at tt with the 2 us lead before | 90 s |
-| one `untrimmed` sample, 16 cycles | 143 s (shared) | 90 s |
-| `trim_range`, two codes | 255 s (shared) | 180 s |
-| `startup` | 179 s | 120 s |
-| `amplifier_loop` | 166 s | 180 s |
-| `servo` | 174 s | 60 s |
-| `no_input` | 87 s | 60 s |
-| `delay_element`, `delay_line` | 20 and 22 s | 30 s |
-| `model`, block benches, servo, model and one 32-cycle run | 512 s at tt, 469 to 484 s at slow_hot, 547 s at fast_cold, 590 s at slow_cold (shared) | |
-| `logic` | 1 s | |
-| `flow` (OpenROAD, two threads) | 98 s (3.5 minutes of wall time, shared) | |
+| whole-circuit run (`doubler`, `doubler_small`), 32 cycles | 188 to 190 s a run on average | 90 s |
+| one `untrimmed` sample, 16 cycles | 132 s on average (3948 s for 30) | 90 s |
+| `trim_range`, two codes | 253 s | 180 s |
+| `startup` | 204 s on average | 120 s |
+| `amplifier_loop` | 259 s on average | 180 s |
+| `servo`, two 3.6 us runs | 203 s on average | 60 s |
+| `servo_zero` | 41 s | 60 s |
+| `servo_recovery`, two 5.2 us runs at 20 MHz | 167 s | 60 s |
+| `servo_start` (bias alone, 2.5 us) | 10 s | 30 s |
+| `input_return`, 8.5 us from a settled start | 314 s on average | |
+| `delay_element`, `delay_line` (drawn cells' own runs) | 33 and 28 s | 30 s |
+| `model`, block benches, servo, model and one 32-cycle run | 347 s on average | |
+| `flow` (OpenROAD) | 124 s | |
 
-The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). `.ci/run` took 1778 s (29.6 minutes, 207 CPU minutes) on 8 cores for commit d669182 with every corner coded, and closed with 103 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`). The same unchanged benches ran 20 to 60 % longer there than in the run of commit 4ba0368 (1437 s, 158 CPU minutes), for example startup 215 to 268 s against 179 s and amplifier_loop 260 to 371 s against 166 s, so part of the rise is the machine's load and not the change. The `model` bench now takes 359 to 401 s a corner, with its block benches, the servo's short run and a 32-cycle whole-circuit run.
+The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). The figures in the table above are the time from each run's start to its log's end in `.ci/run` on a clean clone of commit 12a8ab1, where signoff ran one ngspice thread a core, so they stand for CPU time. That run took 1765 s (29.4 minutes) and 11178 s of user CPU time (186 CPU minutes) on 8 cores and closed with 116 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`). That is over the 150 CPU minutes that a 2-core machine needs, and no cut has been made yet (`signoff/pending`, `ci_cpu`). The 30 untrimmed samples take 36 % of it, the four `model` runs 13 % and the four `amplifier_loop` runs 9 %.
 
 ### 2.6 Model agreement and input sweep
 
