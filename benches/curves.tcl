@@ -59,118 +59,6 @@ proc cycle_duties {wave level from} {
     return $cycles
 }
 
-if {!$startup_only} {
-    # ------------------------------------------------------------------------------
-    # Whole circuit at the recorded code
-    # ------------------------------------------------------------------------------
-    set duty_rows {}
-    if {[catch {::settled::run $corner $code 0.8 32 curves_code8} figures]} {
-        stop "code [dict get $code dly]: $figures"
-    }
-    set duties [dict get $figures duties]
-    lappend duty_rows [list [dict get $code dly] transistors 32 \
-        [format %.3f [tcl::mathfunc::min {*}$duties]] [format %.3f [::measure::mean $duties]] \
-        [format %.3f [tcl::mathfunc::max {*}$duties]]]
-
-    # ------------------------------------------------------------------------------
-    # Output spectrum
-    # ------------------------------------------------------------------------------
-    # The window is found as the settled start finds it, a quarter period ahead of
-    # the first rising edge after the lead, so the lines match the doubler bench.
-    set wave [::measure::read_wave [file join $dir clk_out.txt]]
-    set edges [::measure::edges [dict get $wave t] [dict get $wave v] [expr {$vdd/2}]]
-    set lead [expr {$::settled::lead_cycles*$period}]
-    foreach rise [dict get $edges rise] {
-        if {$rise > $lead} break
-    }
-    set start [expr {$rise - $period/4}]
-    set count [expr {32*$::measure::points_per_period}]
-    set samples [::measure::resample [dict get $wave t] [dict get $wave v] $start [expr {32*$period/$count}] $count]
-    lassign [::measure::fft $samples] re im
-    set reference [expr {hypot([lindex $re 64], [lindex $im 64])}]
-    set spectrum_rows {}
-    for {set harmonic 1} {$harmonic <= 8} {incr harmonic} {
-        set bin [expr {32*$harmonic}]
-        set level [::measure::line_dbc [expr {hypot([lindex $re $bin], [lindex $im $bin])}] $reference]
-        lappend spectrum_rows [list $harmonic [format %.0f [expr {16*$harmonic}]] [format %.2f $level]]
-    }
-    write_table spectrum.txt "harmonic frequency_mhz level_dbc (against the 32 MHz line, 32 input periods, dly [dict get $code dly])" \
-        $spectrum_rows
-
-    # ------------------------------------------------------------------------------
-    # Duty against the delay-line code
-    # ------------------------------------------------------------------------------
-    # A code whose window does not settle is written as unusable, as the trim
-    # search writes it, and left out of the curve.
-    foreach dly $codes {
-        if {$dly == [dict get $code dly]} continue
-        set forced $code
-        dict set forced dly $dly
-        if {[catch {::settled::run $corner $forced 0.8 16 curves_code$dly} figures options]} {
-            if {[lindex [dict get $options -errorcode] 0] ne "MEASURE"} {
-                stop "code $dly: $figures"
-            }
-            puts stderr "curves.tcl: code $dly unusable: $figures"
-            lappend duty_rows [list $dly transistors 16 unusable unusable unusable]
-            continue
-        }
-        set duties [dict get $figures duties]
-        lappend duty_rows [list $dly transistors 16 \
-            [format %.3f [tcl::mathfunc::min {*}$duties]] [format %.3f [::measure::mean $duties]] \
-            [format %.3f [tcl::mathfunc::max {*}$duties]]]
-    }
-
-    # Model at every code, at the recorded block parameters of this corner
-    # The model's parameter files are named by corner, and only tt has one process
-    # of its own, so the curves are recorded there alone.
-    if {[dict get $corner process] ne "tt" || [dict get $corner vdd] != 1.2} {
-        stop "the curves are recorded at tt alone"
-    }
-    set parameter_path [file join $::bench::root model corners tt.txt]
-    if {[catch {open $parameter_path r} handle]} {
-        stop "no model parameters: $handle"
-    }
-    set parameters [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(line_(?:rise|fall)_ns)\s+(\d+)\s+(\S+)$} $line -> name index value]} {
-            dict set parameters $name,$index $value
-        } elseif {[regexp {^([a-z_]+)\s+(\S+)$} $line -> name value]} {
-            dict set parameters $name $value
-        }
-    }
-    close $handle
-
-    set binary [file join $dir doubler_model.vvp]
-    if {[catch {
-        ::blocks::model_build $binary
-        ::blocks::model_plusargs $parameters
-    } plusargs]} {
-        stop "$parameter_path: $plusargs"
-    }
-
-    # The model starts with quad and qd low, so its first input period is left out.
-    for {set dly 0} {$dly < 16} {incr dly} {
-        if {![dict exists $parameters line_rise_ns,$dly] || ![dict exists $parameters line_fall_ns,$dly]} {
-            stop "$parameter_path has no line delay for code $dly"
-        }
-        set arguments [concat $plusargs +line_rise_ns=[dict get $parameters line_rise_ns,$dly] \
-            +line_fall_ns=[dict get $parameters line_fall_ns,$dly] +cycles=34]
-        if {[catch {exec vvp -n $binary {*}$arguments} output]} {
-            stop "vvp: $output"
-        }
-        set duties [lmap {line value} [regexp -all -inline -line {^duty_pct = (\S+)$} $output] {set value}]
-        if {[llength $duties] < 66} {
-            stop "the model gave [llength $duties] output cycles at code $dly"
-        }
-        set duties [lrange $duties 2 65]
-        lappend duty_rows [list $dly model 32 \
-            [format %.3f [tcl::mathfunc::min {*}$duties]] [format %.3f [::measure::mean $duties]] \
-            [format %.3f [tcl::mathfunc::max {*}$duties]]]
-    }
-    write_table duty_by_code.txt "dly source input_periods duty_min_pct duty_mean_pct duty_max_pct" \
-        [lsort -index 0 -integer [lsort -index 1 $duty_rows]]
-}
-
 # ------------------------------------------------------------------------------
 # Start-up after the supply ramp
 # ------------------------------------------------------------------------------
@@ -193,23 +81,145 @@ wrdata qd.txt v(xtop.qd)
     set supply [format "Vdd  vdd  0 pwl(0 0 %g {vdd})" $ramp]
     return [::bench::top_deck $corner "doubler start-up, clk_out and qd" 0.8 $body $supply]
 }
-if {[catch {::bench::run_stepped $corner curves_startup [list startup_deck $corner $code $ramp $stop]} message]} {
-    stop "start-up: $message"
+
+# The table is recorded on its own by -startup.
+proc record_startup {} {
+    global corner code dir vdd ramp stop
+    if {[catch {::bench::run_stepped $corner curves_startup [list startup_deck $corner $code $ramp $stop]} message]} {
+        stop "start-up: $message"
+    }
+
+    set startup_rows {}
+    foreach signal {clk_out qd} {
+        set wave [::measure::read_wave [file join $dir $signal.txt]]
+        foreach cycle [cycle_duties $wave [expr {$vdd/2}] $ramp] {
+            lassign $cycle rise duty length
+            lappend startup_rows [list $signal [format %.4f [expr {($rise - $ramp)*1e6}]] [format %.3f $duty] \
+                [format %.2f [expr {$length*1e9}]]]
+        }
+    }
+    if {[llength $startup_rows] == 0} {
+        stop "no cycles after the supply ramp"
+    }
+    write_table startup.txt "signal time_us duty_pct period_ns (time from the end of the 1 us supply ramp to the cycle's rising edge, dly [dict get $code dly])" \
+        $startup_rows
 }
 
-set startup_rows {}
-foreach signal {clk_out qd} {
-    set wave [::measure::read_wave [file join $dir $signal.txt]]
-    foreach cycle [cycle_duties $wave [expr {$vdd/2}] $ramp] {
-        lassign $cycle rise duty length
-        lappend startup_rows [list $signal [format %.4f [expr {($rise - $ramp)*1e6}]] [format %.3f $duty] \
-            [format %.2f [expr {$length*1e9}]]]
+if {$startup_only} {
+    record_startup
+    ::bench::report curves_written 1
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# Whole circuit at the recorded code
+# ------------------------------------------------------------------------------
+set duty_rows {}
+if {[catch {::settled::run $corner $code 0.8 32 curves_code8} figures]} {
+    stop "code [dict get $code dly]: $figures"
+}
+set duties [dict get $figures duties]
+lappend duty_rows [list [dict get $code dly] transistors 32 \
+    [format %.3f [tcl::mathfunc::min {*}$duties]] [format %.3f [::measure::mean $duties]] \
+    [format %.3f [tcl::mathfunc::max {*}$duties]]]
+
+# ------------------------------------------------------------------------------
+# Output spectrum
+# ------------------------------------------------------------------------------
+# The window is found as the settled start finds it, a quarter period ahead of
+# the first rising edge after the lead, so the lines match the doubler bench.
+set wave [::measure::read_wave [file join $dir clk_out.txt]]
+set edges [::measure::edges [dict get $wave t] [dict get $wave v] [expr {$vdd/2}]]
+set lead [expr {$::settled::lead_cycles*$period}]
+foreach rise [dict get $edges rise] {
+    if {$rise > $lead} break
+}
+set start [expr {$rise - $period/4}]
+set count [expr {32*$::measure::points_per_period}]
+set samples [::measure::resample [dict get $wave t] [dict get $wave v] $start [expr {32*$period/$count}] $count]
+lassign [::measure::fft $samples] re im
+set reference [expr {hypot([lindex $re 64], [lindex $im 64])}]
+set spectrum_rows {}
+for {set harmonic 1} {$harmonic <= 8} {incr harmonic} {
+    set bin [expr {32*$harmonic}]
+    set level [::measure::line_dbc [expr {hypot([lindex $re $bin], [lindex $im $bin])}] $reference]
+    lappend spectrum_rows [list $harmonic [format %.0f [expr {16*$harmonic}]] [format %.2f $level]]
+}
+write_table spectrum.txt "harmonic frequency_mhz level_dbc (against the 32 MHz line, 32 input periods, dly [dict get $code dly])" \
+    $spectrum_rows
+
+# ------------------------------------------------------------------------------
+# Duty against the delay-line code
+# ------------------------------------------------------------------------------
+# A code whose window does not settle is written as unusable, as the trim
+# search writes it, and left out of the curve.
+foreach dly $codes {
+    if {$dly == [dict get $code dly]} continue
+    set forced $code
+    dict set forced dly $dly
+    if {[catch {::settled::run $corner $forced 0.8 16 curves_code$dly} figures options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "MEASURE"} {
+            stop "code $dly: $figures"
+        }
+        puts stderr "curves.tcl: code $dly unusable: $figures"
+        lappend duty_rows [list $dly transistors 16 unusable unusable unusable]
+        continue
+    }
+    set duties [dict get $figures duties]
+    lappend duty_rows [list $dly transistors 16 \
+        [format %.3f [tcl::mathfunc::min {*}$duties]] [format %.3f [::measure::mean $duties]] \
+        [format %.3f [tcl::mathfunc::max {*}$duties]]]
+}
+
+# Model at every code, at the recorded block parameters of this corner
+# The model's parameter files are named by corner, and only tt has one process
+# of its own, so the curves are recorded there alone.
+if {[dict get $corner process] ne "tt" || [dict get $corner vdd] != 1.2} {
+    stop "the curves are recorded at tt alone"
+}
+set parameter_path [file join $::bench::root model corners tt.txt]
+if {[catch {open $parameter_path r} handle]} {
+    stop "no model parameters: $handle"
+}
+set parameters [dict create]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^(line_(?:rise|fall)_ns)\s+(\d+)\s+(\S+)$} $line -> name index value]} {
+        dict set parameters $name,$index $value
+    } elseif {[regexp {^([a-z_]+)\s+(\S+)$} $line -> name value]} {
+        dict set parameters $name $value
     }
 }
-if {[llength $startup_rows] == 0} {
-    stop "no cycles after the supply ramp"
-}
-write_table startup.txt "signal time_us duty_pct period_ns (time from the end of the 1 us supply ramp to the cycle's rising edge, dly [dict get $code dly])" \
-    $startup_rows
+close $handle
 
-::bench::report curves_written [expr {$startup_only ? 1 : 3}]
+set binary [file join $dir doubler_model.vvp]
+if {[catch {
+    ::blocks::model_build $binary
+    ::blocks::model_plusargs $parameters
+} plusargs]} {
+    stop "$parameter_path: $plusargs"
+}
+
+# The model starts with quad and qd low, so its first input period is left out.
+for {set dly 0} {$dly < 16} {incr dly} {
+    if {![dict exists $parameters line_rise_ns,$dly] || ![dict exists $parameters line_fall_ns,$dly]} {
+        stop "$parameter_path has no line delay for code $dly"
+    }
+    set arguments [concat $plusargs +line_rise_ns=[dict get $parameters line_rise_ns,$dly] \
+        +line_fall_ns=[dict get $parameters line_fall_ns,$dly] +cycles=34]
+    if {[catch {exec vvp -n $binary {*}$arguments} output]} {
+        stop "vvp: $output"
+    }
+    set duties [lmap {line value} [regexp -all -inline -line {^duty_pct = (\S+)$} $output] {set value}]
+    if {[llength $duties] < 66} {
+        stop "the model gave [llength $duties] output cycles at code $dly"
+    }
+    set duties [lrange $duties 2 65]
+    lappend duty_rows [list $dly model 32 \
+        [format %.3f [tcl::mathfunc::min {*}$duties]] [format %.3f [::measure::mean $duties]] \
+        [format %.3f [tcl::mathfunc::max {*}$duties]]]
+}
+write_table duty_by_code.txt "dly source input_periods duty_min_pct duty_mean_pct duty_max_pct" \
+    [lsort -index 0 -integer [lsort -index 1 $duty_rows]]
+
+record_startup
+::bench::report curves_written 3

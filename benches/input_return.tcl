@@ -8,7 +8,6 @@ set period $::bench::period
 set lead   [expr {8*$period}]
 set absent [expr {40*$period}]
 set after  [expr {88*$period}]
-set limit  5e-6
 
 lassign [::bench::start input_return.tcl] corner code
 set supply [dict get $corner vdd]
@@ -36,9 +35,7 @@ set probes {v(xtop.xservo.act) v(xtop.xservo.active) v(xtop.xservo.hold) v(xtop.
 set measure "wrdata clk_out.txt v(clk_out)\nwrdata probes.txt [join $probes]"
 set make_main [list apply {{corner code state stop sine probes measure step} {
     set body [::bench::code_sources $code]
-    set segment [::settled::next_segment $state $stop $step "v(clk_out) [join $probes]" $measure]
-    regsub -line {^Vsine sine 0 sin\(.*\)$} $segment $sine segment
-    append body \n $segment
+    append body \n [::settled::next_segment $state $stop $step "v(clk_out) [join $probes]" $measure $sine]
     return [::bench::top_deck $corner "doubler with the input stopped and returned" 0.8 $body]
 }} $corner $code $state $stop $sine $probes $measure]
 if {[catch {::bench::run_stepped $corner input_return $make_main} output]} {

@@ -185,8 +185,8 @@ Csq   sq   0 20f}
 # Settled levels of the delay element and servo for a given correction
 # (an expression, zero by default): the triangle at the mean of sq, the gate,
 # bias and integrator at the replica's trip point plus the correction, the
-# sense nodes at a quarter of vdd and the detector near vdd. The deck names its instances XDELAY and XSERVO and its trip node
-# trip.
+# sense nodes at a quarter of vdd and the detector near vdd. The deck names
+# its instances XDELAY and XSERVO and its trip node trip.
 proc ::bench::servo_start {{correction 0}} {
     return [string map [list @CORR@ $correction] {.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0+@CORR@} v(bias_dl)={trip0+@CORR@} v(xservo.hold)={trip0+@CORR@}
 + v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}

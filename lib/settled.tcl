@@ -149,7 +149,8 @@ write segment.raw
 
 # A segment from a state that gives every node. The main run saves only what
 # it measures; the others keep every node for the next start.
-proc ::settled::next_segment {state stop step {save all} {tail ""}} {
+proc ::settled::next_segment {state stop step {save all} {tail ""} \
+        {source "Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)"}} {
     set ics {}
     dict for {node value} $state {
         lappend ics "+ v($node)=[format %.9g $value]"
@@ -158,10 +159,10 @@ proc ::settled::next_segment {state stop step {save all} {tail ""}} {
         set tail "write segment.raw\n$tail"
     }
     return [string map [list @ICS@ [join $ics \n] @STOP@ $stop @STEP@ $step @SAVE@ $save \
-        @TAIL@ $tail] {
+        @TAIL@ $tail @SOURCE@ $source] {
 .ic
 @ICS@
-Vsine sine 0 sin(0.6 {amplitude/2} {freq} 0 0 0)
+@SOURCE@
 Rsine sine clk_in 1k
 
 .control
