@@ -216,6 +216,11 @@ few tenths of a point off 50 %. A secant on that current, from two 2-period
 segments 1 % of the swing apart, started tt settled from its first cycle,
 but at slow_cold it read a slope of the wrong sign and started the window
 1.6 points off. It was not kept, and the start stays at 50 % of ``qd``.
+With the servo of note 5.12 the secant was tried again with segments 0.3 %
+of duty apart. On eight tt mismatch samples it started six of them further
+from their balance than the 50 % start (sample 4 moved 0.9 points across
+the window and failed the settling check), so the start stays at 50 % and
+the lead at 16 periods.
 
 3.14 Run time
 -------------
@@ -224,7 +229,8 @@ A whole-circuit run costs about 1.2 ms of CPU for each Newton iteration,
 and takes about 9,400 time points a microsecond, because one node or
 another switches every few nanoseconds. A reltol of 1e-3 saved 30 % but
 moved edges by up to 275 ps and the alternation by 0.7 points. A 1 ns
-maximum step was not faster, and KLU cannot take an .ic on every node and
+maximum step was not faster (the doubler bench at tt took 244 s of CPU with
+either step, with the servo of note 5.12), and KLU cannot take an .ic on every node and
 leaves the model time alone. The segment start and the 16-period lead cut a
 32-cycle run from 78 to 59 periods of simulated time, still about twice the
 90 s budget, which assumed 120 transistors at a 0.2 ns step.
@@ -362,8 +368,9 @@ and the start-up rows stay open. Units of 20 um2 brought the alternation of
 the first eight samples back to 0.40 to 0.89 points (against 0.90 to 1.86
 with 5 um2), but their bias overshot 43 times after the start-up pull-down
 and took 1.25 us to settle at tt. The servo's matching and its bias speed
-pull against each other at these currents, so the next attempt raises the
-mirror currents or drives the matched mirrors from a fast bias node.
+pull against each other at these currents. The kept fix (note 5.12) drives
+20 um2 units from a diode of 32 units at the same density, so ``vbp`` has
+1.28 uA of diode current for its gate.
 
 5.6 Phase margin at the slow corners
 ------------------------------------
@@ -428,6 +435,72 @@ voltage, the tail at 0.4 V and the output source at 0.6 V, and the rebuilt
 servo balanced at 49.67 to 49.81 % at tt, below the 49.7 % of its own row.
 A pmos cascode gated by ``vcn`` held the fold legs near the tail's drain
 voltage, and the balance was 49.90 to 50.06 % at tt.
+
+5.12 Bias start-up kept
+-----------------------
+The kept bias takes ``vcn`` from the reference string as in note 5.5 and
+uses mirror units of 20 um2 (pmos 2 by 10 um, nmos 1 by 20 um). The ``vbp``
+diode is 32 units fed with 1.28 uA from the reference, and the fold sink's
+diode is four nmos units fed by eight pmos units, so both bias nodes have a
+C/gm near 0.1 to 0.15 us with every unit at its final density. A kick of a
+few microamps from the reference pulls ``vbp`` down during the ramp until a
+mirrored copy of four small pmos on ``vbp`` beats 80 nA taken from the
+reference, and ``vfn`` hangs on a replica of the fold diode fed from the
+reference until then. Runs of the kept netlist gave servo_start 0.473,
+0.495, 0.494 and 0.398 us at tt, slow_hot, fast_cold and slow_cold (``signoff
+sim``, schematic servo), and without the kick switch 0.88 to 1.27 us. The
+whole doubler doubled at the end of the start-up run at every corner, and
+the loop's phase margin rose to 66 to 70 degrees, because the 20 um2 units
+moved the fold and output currents and the crossover fell to 150 to
+325 kHz.
+
+Three ways to a fast ``vbp`` failed first. A W = 40 um, L = 5 um diode at
+1.6 uA set the 4 by 20 um units 4 times too high (narrow-width and length
+effects), so the diode is made of the unit. A start-up comparator of a pmos
+unit against a stack of nmos units on ``vbn``, and one of a pmos against a
+single nmos unit, both read ready during the ramp, because the ramp couples
+their output up through the pmos junctions faster than the weak nmos current
+at a low ``vbn`` can pull it down; the kick then began only at 0.65 to
+0.85 us. With the comparator's output pulled up by a fixed pmos, its
+threshold moved with the corner and the kick stayed on at fast_cold. The
+kept comparator's pull-up is a mirrored 80 nA from the reference, with 5 fF
+from vdd for the first part of the ramp.
+
+The start-up figure is set by how late the kick stops. An earlier stop left
+``vbp`` to approach on the feed alone at slow_hot (0.56 us), a later one
+overshot by 1.4 times at slow_cold (0.55 us), and a larger or smaller kick,
+a faster ``vfn`` replica or a 10 fF coupling capacitor each met three
+corners and missed the fourth by 0.02 to 0.09 us. The kept sizes meet all
+four with less than 0.01 us to spare.
+
+5.13 Balance moved by a cascode at another density
+--------------------------------------------------
+With the fold diode at 320 nA its cascode was first 4 by 1 um, twice the
+current density of the output cascode, so the fold sink's drain sat lower
+than the fold node's and the servo balanced at 49.59 % at tt, below its own
+row. At 8 by 1 um, the output cascode's density, it balances at 49.81 %.
+
+5.14 Late starts at the slow corners
+------------------------------------
+At slow_hot the start-up run (kept bias, ``signoff sim``) releases the servo
+at about 1.4 us. The correction then runs to +23 mV in 2 us, because the
+coupling network is still settling through ``trip`` and ``qd`` is off 50 %
+meanwhile, and comes back to about -2 mV by the run's end. The output is
+doubled from the release, but the last cycle outside 48 to 52 % falls at
+5.47 us.
+
+When the sine stops, the missing-edge detector holds the servo at once and
+ties ``out`` and the integrator to ``trip``. The delay element's coupling
+network is not parked, and as the triangle runs to a rail its gate pulls
+``out`` through the 600 kOhm bias string with up to about 1 uA. At
+slow_cold the 0.3 and 0.6 um hold switches conduct weakly at mid-rail, so
+``out`` sat 77 mV below ``trip`` while held, and the return of the triangle
+pushed the held correction to +88 mV, past the triangle's peak. ``qd`` stuck
+high and the servo pulled back at about 20 mV/us, so the output was still
+the undoubled clock 5.5 us after the return. Switches about seven times
+wider gave the same 5.5 us. Parking the coupling network (integrator drive
+cut, triangle and gate held at ``trip``) is the fix, and it
+needs switches and a port inside the drawn delay element.
 
 
 6. Model
