@@ -181,15 +181,12 @@ slow_cold (ss, 1.08 V, −40 C, wcs passives). Each process is trimmed at
 ----------------------
 
 Every figure in the following table comes from ``signoff run`` in the CI
-run on a clean clone of commit 12a8ab1, where the rows that were already
-there read as in the run of commit d669182. The delay element and the delay line
+run on a clean clone of commit dc19e92. The delay element and the delay line
 were simulated from their extracted layouts (capacitance only) and the other
 leaves from their schematics with wire estimates, which is marked extracted.
 The codes are those of section 5. A dash marks a row that is judged at tt
 alone, or, for the servo recovery and input rows, at the corners named in
-its row. The rows startup_doubled, servo_start, servo_recovery, input_absent
-and input_return were first taken from ``signoff sim`` runs of the same
-cells, and the CI run gave the same figures.
+its row.
 
 .. list-table::
    :header-rows: 1
@@ -213,26 +210,26 @@ cells, and the CI run gave the same figures.
      - met
    * - duty (%)
      - 48 to 52
-     - 48.97 to 49.43
-     - 50.15 to 50.69
-     - 49.80 to 50.70
-     - 49.88 to 50.07
+     - 49.01 to 49.39
+     - 50.26 to 50.61
+     - 49.97 to 50.45
+     - 49.52 to 50.41
      - extracted
      - met
    * - spur_f0 (dBc)
      - ≤ −28
-     - −44.0
-     - −42.8
-     - −38.0
-     - −39.6
+     - −45.8
+     - −46.8
+     - −47.7
+     - −35.8
      - extracted
      - met
    * - spur_4f0 (dBc)
      - ≤ −23 (stretch −30)
      - −31.9
-     - −37.8
-     - −41.9
-     - −58.8
+     - −37.6
+     - −43.4
+     - −57.7
      - extracted
      - met, stretch met
    * - small_input_doubling, 400 mVpp
@@ -245,15 +242,15 @@ cells, and the CI run gave the same figures.
      - met
    * - small_input_duty, 400 mVpp (%)
      - 45 to 55
-     - 48.99 to 49.41
-     - 50.16 to 50.66
-     - 49.72 to 50.79
-     - 49.88 to 50.07
+     - 48.91 to 49.40
+     - 50.24 to 50.58
+     - 49.94 to 50.42
+     - 49.49 to 50.48
      - extracted
      - met
    * - untrimmed_duty_3sigma, 30 samples (points)
      - ±6
-     - −4.31 to +2.23
+     - −4.16 to +2.06
      - —
      - —
      - —
@@ -261,7 +258,7 @@ cells, and the CI run gave the same figures.
      - met
    * - power (uW)
      - ≤ 200 (stretch 80)
-     - 140.8
+     - 143.7
      - —
      - —
      - —
@@ -269,7 +266,7 @@ cells, and the CI run gave the same figures.
      - met, stretch not met
    * - trim_range_high, ``dly`` 0 (%)
      - ≥ 60
-     - 68.42
+     - 68.43
      - —
      - —
      - —
@@ -277,7 +274,7 @@ cells, and the CI run gave the same figures.
      - met
    * - trim_range_low, ``dly`` 15 (%)
      - ≤ 40
-     - 35.38
+     - 35.37
      - —
      - —
      - —
@@ -293,28 +290,28 @@ cells, and the CI run gave the same figures.
      - met
    * - amplifier_stability (degrees)
      - ≥ 60
-     - 64.2
-     - 53.0
-     - 62.9
-     - 57.9
+     - 69.8
+     - 66.0
+     - 67.6
+     - 67.0
      - extracted
-     - not met at slow_hot and slow_cold, best 64.2 at tt
+     - met
    * - startup (us)
      - ≤ 5
-     - 5.49
-     - 5.50
-     - 5.48
-     - 5.50
+     - 4.30
+     - 5.47
+     - 3.20
+     - 4.63
      - extracted
-     - not met, best 5.48 at fast_cold
+     - not met at slow_hot, met at the other corners
    * - model_agreement (points)
      - ≤ 0.5
-     - 0.17
-     - 0.52
-     - 0.17
-     - 0.42
+     - 0.16
+     - 0.91
+     - 0.20
+     - 0.66
      - model and extracted
-     - not met at slow_hot, best 0.17 at tt
+     - not met at slow_hot and slow_cold, best 0.16 at tt
    * - auto_trim (%)
      - 48 to 52
      - 49.06 to 49.40
@@ -322,7 +319,7 @@ cells, and the CI run gave the same figures.
      - 49.86 to 50.72
      - 49.98 to 50.01
      - extracted, detector schematic
-     - met outside CI (``make auto-trim``), not judged by CI
+     - met outside CI (``make auto-trim``) with the earlier servo, not judged by CI
    * - logic_bench (failures)
      - 0
      - 0
@@ -365,7 +362,8 @@ cells, and the CI run gave the same figures.
      - met
 
 The auto_trim figures are not from the CI run. They come from
-``make auto-trim`` on commit 3eaa288 (``trim/auto_trim.txt``), where the
+``make auto-trim`` on commit 3eaa288, with the servo before its bias was
+rebuilt (``trim/auto_trim.txt``), where the
 whole doubler runs with the duty detector on transistors and the controller
 in Icarus from reset to ``done`` and 32 input cycles after it. The search
 ends on the static code of every corner (8, 8, 7 and 8) and ``done`` rises
@@ -397,23 +395,23 @@ the following table.
      - Status
    * - servo_residual, ``qd`` after ±4 sigma steps (%)
      - 49.7 to 50.3
-     - 49.70 to 49.85
-     - 49.35 to 50.05
-     - 49.54 to 49.57
-     - 49.76 to 50.09
+     - 50.08 to 50.12
+     - 49.76 to 50.35
+     - 50.06 to 50.07
+     - 50.23 to 50.42
      - extracted
-     - not met at slow_hot
+     - not met at slow_hot and slow_cold
    * - servo_settling (us)
      - ≤ 3.4
-     - 3.19
+     - 2.57
      - 3.45
-     - 3.44
-     - 2.90
+     - 1.94
+     - 3.46
      - extracted
-     - not met at slow_hot and fast_cold
+     - not met at slow_hot and slow_cold
    * - servo_power (uW)
      - ≤ 10
-     - 4.28
+     - 7.44
      - —
      - —
      - —
@@ -421,28 +419,28 @@ the following table.
      - met
    * - startup_doubled, last microsecond doubled
      - 1
-     - 0
-     - 0
-     - 0
-     - 0
+     - 1
+     - 1
+     - 1
+     - 1
      - extracted
-     - not met, the servo's bias is dead after the ramp
+     - met
    * - servo_start (us)
      - ≤ 0.5
-     - 1.60
-     - 1.50
-     - 1.68
-     - 1.50
+     - 0.473
+     - 0.495
+     - 0.494
+     - 0.398
      - schematic
-     - not met, bias legs under 1 nA at the run's end
+     - met
    * - servo_recovery, 20 MHz (us)
      - ≤ 5
      - —
-     - 5.2
+     - 2.71
      - —
      - —
      - extracted
-     - not met, ``qd`` static at the run's end
+     - met
    * - input_absent, edges
      - 0
      - —
@@ -455,13 +453,13 @@ the following table.
      - ≤ 5
      - —
      - —
-     - 3.14
-     - 5.35
+     - 4.89
+     - 5.5 (run's end)
      - extracted
      - not met at slow_cold
    * - untrimmed_alternation, 30 samples (points)
      - ≤ 3
-     - up to 1.55
+     - up to 2.10
      - —
      - —
      - —
@@ -511,12 +509,14 @@ supply ramp at tt, with the crystal already running, is shown in the figure
 below. It comes from the ``curves`` run at tt with the core extracted. An
 output cycle counts as doubled when its period is within 10 % of 31.25 ns.
 
-The doubler does not start. ``qd`` toggles from 0.35 to 0.58 us after the
-ramp and then stops, and ``clk_out`` carries the undoubled 16 MHz reference,
-near 50 % duty, to the end of the run. The servo's bias rests at zero
-current after the ramp, so the servo never pulls the correction back. This
-is why the startup row of section 4.1 is not met at any corner (see the
-design failures, section 5.5).
+The doubler starts. ``qd`` runs from 0.35 us after the ramp, stops high at
+0.52 us while the coupling network is still settling with the servo held,
+and runs again from 2.52 us at 88 % duty. ``clk_out`` carries the undoubled
+16 MHz clock until then and doubles from 2.61 us, its first doubled cycles
+at 86 % duty, and the servo brings them inside 48 to 52 % by 4.30 us. The startup row of section 4.1 is
+met at tt, fast_cold and slow_cold and missed at slow_hot (5.47 us, see the
+design failures, sections 5.12 and 5.14). The curve comes from
+``make curves-startup`` on commit dc19e92.
 
 .. figure:: startup.png
 

@@ -150,15 +150,17 @@ is named.
      - High
      - The servo compares two equally filtered sides, refers its capacitor
        to the replica's ``trip`` and clamps the correction near 47 mV. The
-       start-up row is still missed at tt (5.49 us), because the servo's
-       bias takes over 5 us to start (failure note 5.5).
-     - ``startup`` row (pending)
+       doubler starts at every corner (failure notes 5.5 and 5.12), in
+       4.30 us at tt and 5.47 us at slow_hot, where the row is still
+       missed (failure note 5.14).
+     - ``startup`` row (pending at slow_hot)
    * - 13. A loop probe at ``bias_dl`` reads the phase margin high.
      - Medium
      - Tones are injected in series at the servo's input, and the bench
        corrects for the complement inverter that a tone cannot pass.
-     - ``amplifier_stability`` row (``amplifier_loop`` bench): 64.3° at
-       tt, missed at slow_hot (53.0°) and slow_cold (57.9°), open
+     - ``amplifier_stability`` row (``amplifier_loop`` bench): 69.8° at
+       tt and 66.0° at slow_hot with the bias of failure note 5.12, met at
+       every corner
    * - 14. The servo's offset is divided by the divider ratio.
      - Medium
      - Complement comparison at ratio 0.5. The input pair alone gives about
@@ -167,8 +169,9 @@ is named.
      - ``servo_residual`` row (the offset steps), ``alternation_pts``
    * - 15. With no input the servo clocks the core.
      - Medium
-     - An activity detector on ``sq`` ties the correction to ``trip`` when
-       no edges arrive. The correction is reset rather than held.
+     - A missing-edge detector on ``sq`` ties the correction to ``trip``
+       within about 100 ns of the last edge. The correction is reset
+       rather than held.
      - ``input_absent`` row: no edge while the sine is stopped for 2.5 us
        from a settled state, at slow_cold and fast_cold (the no-input bench
        it replaces passed only because the servo's bias was dead)
@@ -236,17 +239,21 @@ resolution, which is not yet changed.
    * - 21. The servo's bias has a zero-current state, and the doubler never
        starts after a supply ramp.
      - High
-     - A rebuilt bias (cascode gate from the reference string, small units,
-       a start-up pull-down on ``vbp``) started at every corner but raised
-       the untrimmed alternation to 4.30 points against 3, so it is not
-       kept (failure note 5.5). The start-up bench prints whether its last
+     - The cascode gate is a tap of the reference string, the ``vbp``
+       diode of 32 units is fed from the reference, and a kick pulls
+       ``vbp`` down until a mirrored ready comparator trips (failure notes
+       5.5 and 5.12). The start-up bench prints whether its last
        microsecond is doubled and saves the bias, release, correction and
-       ``qd`` nodes, and ``servo_start`` ramps the bias alone.
-     - ``startup``, ``startup_doubled`` and ``servo_start`` rows (pending)
+       ``qd`` nodes, and ``servo_start`` ramps the bias alone. The doubler
+       starts and doubles at every corner; the start is 5.47 us at slow_hot
+       (note 5.14).
+     - ``startup_doubled`` and ``servo_start`` rows, the planted fault
+       ``servo_no_kick``, ``startup`` row (pending at slow_hot)
    * - 22. The correction can leave the triangle, and nothing pulls it back.
      - High
-     - No watchdog resets the correction (finding 28). With a dead bias the
-       servo cannot pull back, so this waits on finding 21.
+     - No watchdog resets the correction (finding 28). With the bias up the
+       servo pulls back from either clamp with 4 sigma of offset in 2.7 us
+       at slow_hot and 20 MHz.
      - ``servo_recovery`` row (slow_hot, 20 MHz, ``servo.tcl -recovery``),
        ``input_return`` rows
    * - 23. The bench library's error check never fires, because ``\b`` is a
@@ -265,23 +272,26 @@ resolution, which is not yet changed.
      - Medium
      - The CPU time of CI is recorded in the README. The no-input run is
        replaced by a shorter one from a settled state at two corners, and
-       the bias start bench runs in about 15 s. CI still takes about 210
-       CPU minutes.
+       the bias start bench runs in about 15 s. CI still takes 192 CPU
+       minutes (clean-clone run of commit dc19e92).
      - README section 2.4, ``signoff/pending``
    * - 26. The servo's bias cannot settle within 0.5 us with 640 um2 of gate
        on ``vbp``.
      - High
-     - Units of 5 um2 and an eight-unit diode settled in 0.09 to 0.30 us in
-       the rebuilt bias, which was not kept (finding 21); units of 20 um2
-       took 1.25 us.
-     - ``servo_start`` row (pending)
+     - Units of 20 um2, a ``vbp`` diode of 32 units and a fold diode of
+       four keep every unit at its final density with C/gm near 0.1 to
+       0.15 us, and a kick and a fold-diode replica bring the legs within
+       5 % in 0.40 to 0.50 us (failure note 5.12).
+     - ``servo_start`` row, planted fault ``servo_no_kick``
    * - 27. The activity detector holds too long after the input stops and
        releases too early after it returns.
      - High
-     - A missing-edge detector of two beat nodes and a release gated on the
-       bias were part of the rebuilt bias and are not kept (failure note
-       5.7). The coupling network is not parked at ``trip`` while the servo
-       is held, because that needs switches inside the drawn delay element.
+     - A missing-edge detector of two beat nodes holds the servo within
+       about 100 ns of a lost edge, and the release waits for the bias and
+       for 40 cycles of edges (failure note 5.7). The coupling network is
+       not parked at ``trip`` while the servo is held, because that needs
+       switches inside the drawn delay element, and at slow_cold it pushes
+       the held correction past the triangle (failure note 5.14).
      - ``input_absent`` and ``input_return`` rows (slow_cold, fast_cold),
        ``signoff/pending``
    * - 28. A watchdog that returns the correction to zero locks out a

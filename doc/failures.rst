@@ -217,10 +217,10 @@ segments 1 % of the swing apart, started tt settled from its first cycle,
 but at slow_cold it read a slope of the wrong sign and started the window
 1.6 points off. It was not kept, and the start stays at 50 % of ``qd``.
 With the servo of note 5.12 the secant was tried again with segments 0.3 %
-of duty apart. On eight tt mismatch samples it started six of them further
-from their balance than the 50 % start (sample 4 moved 0.9 points across
-the window and failed the settling check), so the start stays at 50 % and
-the lead at 16 periods.
+of duty apart. With a 4-period lead six of eight tt mismatch samples failed
+the settling check, against four of eight with the 50 % start, and with the
+16-period lead sample 4 still moved 0.9 points across the window. The start
+stays at 50 % and the lead at 16 periods.
 
 3.14 Run time
 -------------

@@ -24,7 +24,7 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file, 
 | `dbl_squarer` | 0.5 pF cmim coupling (τ_hp = 0.25 us), inverter amplifier with a shunt load (gain 5.6), replica bias through a 0.49 MOhm rppd | `in out bias bias_fb vdd vss` |
 | `dbl_schmitt` | six-transistor Schmitt trigger, binary-weighted feedback banks on each threshold | `in out thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 vdd vss` |
 | `dbl_delay` | 95 kOhm rppd and 2 pF cmim integrator (τ = 190 ns), 1 pF and 600 kOhm coupling (τ_hp = 0.6 us), three parallel amplifier units, replica at `trip`, trip-point stage, Schmitt trigger | `in out trip bias vdd vss` |
-| `dbl_servo` | two equal inverters into equal 0.5 dividers and two-pole rppd and cmim filters, folded transconductor, integrating cmim with a series rppd referred to `trip`, correction clamp near ±47 mV, activity detector on `sq` | `in clock trip out vdd vss` |
+| `dbl_servo` | two equal inverters into equal 0.5 dividers and two-pole rppd and cmim filters, folded transconductor on 20 um² mirror units, bias from a 600 kOhm reference string with a start-up kick until a ready comparator trips, integrating cmim with a series rppd referred to `trip`, correction clamp near ±47 mV, missing-edge detector and slow release on `sq` | `in clock trip out vdd vss` |
 | `dbl_line` | trimmed and fixed channels of four current-starved stages, starving current from a replica of the amplifier unit plus an rppd reference, switched cmim loads | `ref_in ref_out quad_in quad_out dly0 dly1 dly2 dly3 vdd vss` |
 | `dbl_xor` | transmission-gate XOR with delay-matched true and complement rails, output driver | `a b out vdd vss` |
 | `dbl_detect` | duty detector beside the macro: complement inverter, equal drives into 1.5 MOhm rhigh strings and 0.8 pF cmim integrators reset by `clear`, StrongARM comparator on `strobe`, SR latch | `clk_out clear strobe higher vdd vss` |
@@ -72,7 +72,9 @@ The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) 
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 12a8ab1 (the rows that were already there read as in the run of commit d669182), with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit dc19e92, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+
+Sections 2.1, 2.3, 2.5, the sweep of section 2.6 and section 2.7 hold records made outside CI with the servo before its bias was rebuilt. They were not run again with the present servo, whose trim search gave the same codes at every process and passive corner (`trim/codes.csv`).
 
 The specification's rows are given in the following table.
 
@@ -80,20 +82,20 @@ The specification's rows are given in the following table.
 |---|---|---|---|---|---|---|
 | doubling_tt | 64 | 64 | — | — | — | met |
 | doubling | 64 | 64 | 64 | 64 | 64 | met |
-| duty | 48 to 52 % | 48.97 to 49.43 | 50.15 to 50.69 | 49.80 to 50.70 | 49.88 to 50.07 | met |
-| spur_f0 | ≤ −28 dBc | −44.0 | −42.8 | −38.0 | −39.6 | met |
-| spur_4f0 | ≤ −23 dBc (stretch −30) | −31.9 | −37.8 | −41.9 | −58.8 | met, stretch met |
+| duty | 48 to 52 % | 49.01 to 49.39 | 50.26 to 50.61 | 49.97 to 50.45 | 49.52 to 50.41 | met |
+| spur_f0 | ≤ −28 dBc | −45.8 | −46.8 | −47.7 | −35.8 | met |
+| spur_4f0 | ≤ −23 dBc (stretch −30) | −31.9 | −37.6 | −43.4 | −57.7 | met, stretch met |
 | small_input_doubling | 64 | 64 | 64 | 64 | 64 | met |
-| small_input_duty | 45 to 55 % | 48.99 to 49.41 | 50.16 to 50.66 | 49.72 to 50.79 | 49.88 to 50.07 | met |
-| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −4.31 to +2.23 (mean ± 3σ) | — | — | — | met |
-| power | ≤ 200 uW (stretch 80) | 140.8 | — | — | — | met, stretch missed |
-| trim_range_high | ≥ 60 % | 68.42 | — | — | — | met |
-| trim_range_low | ≤ 40 % | 35.38 | — | — | — | met |
+| small_input_duty | 45 to 55 % | 48.91 to 49.40 | 50.24 to 50.58 | 49.94 to 50.42 | 49.49 to 50.48 | met |
+| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −4.16 to +2.06 (mean ± 3σ) | — | — | — | met |
+| power | ≤ 200 uW (stretch 80) | 143.7 | — | — | — | met, stretch missed |
+| trim_range_high | ≥ 60 % | 68.43 | — | — | — | met |
+| trim_range_low | ≤ 40 % | 35.37 | — | — | — | met |
 | squarer_stability | ≥ 60° | 99.7 | 101.7 | 98.9 | 101.0 | met |
-| amplifier_stability | ≥ 60° | 64.2 | 53.0 | 62.9 | 57.9 | missed at slow_hot and slow_cold (pending) |
-| startup | ≤ 5 us | 5.49 | 5.50 | 5.48 | 5.50 | missed (pending) |
-| model_agreement | ≤ 0.5 points | 0.17 | 0.52 | 0.17 | 0.42 | missed at slow_hot (pending) |
-| auto_trim_tt, auto_trim | 48 to 52 % | 49.06 to 49.40 | 50.26 to 50.67 | 49.86 to 50.72 | 49.98 to 50.01 | met in `make auto-trim`, not run by CI (pending, section 2.7) |
+| amplifier_stability | ≥ 60° | 69.8 | 66.0 | 67.6 | 67.0 | met |
+| startup | ≤ 5 us | 4.30 | 5.47 | 3.20 | 4.63 | missed at slow_hot (pending) |
+| model_agreement | ≤ 0.5 points | 0.16 | 0.91 | 0.20 | 0.66 | missed at slow_hot and slow_cold (pending) |
+| auto_trim_tt, auto_trim | 48 to 52 % | 49.06 to 49.40 | 50.26 to 50.67 | 49.86 to 50.72 | 49.98 to 50.01 | met in `make auto-trim` with the earlier servo, not run by CI (pending, section 2.7) |
 | logic_bench | 0 failures | 0 | — | — | — | met |
 | logic_reset | 0 unknown outputs | 0 | — | — | — | met |
 | flow_violations | 0 | 0 | — | — | — | met |
@@ -104,25 +106,25 @@ The project's own rows are given in the following table.
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | Status |
 |---|---|---|---|---|---|---|
-| servo_residual | 49.7 to 50.3 % | 49.70 to 49.85 | 49.35 to 50.05 | 49.54 to 49.57 | 49.76 to 50.09 | missed at slow_hot (pending) |
-| servo_residual_tt | 49.7 to 50.3 % | 49.70 to 49.85 | — | — | — | met |
-| servo_balance_tt | 49.7 to 50.3 %, no offset | 49.75 | — | — | — | met |
-| servo_settling | ≤ 3.4 us | 3.19 | 3.45 | 3.44 | 2.90 | missed at slow_hot and fast_cold (pending) |
-| servo_power | ≤ 10 uW | 4.28 | — | — | — | met |
-| startup_doubled | 1 (last microsecond doubled) | 0 | 0 | 0 | 0 | missed (pending) |
-| servo_start | ≤ 0.5 us | 1.60 (dead) | 1.50 (dead) | 1.68 (dead) | 1.50 (dead) | missed (pending) |
-| servo_recovery | ≤ 5 us, 20 MHz | — | 5.2 (not recovered) | — | — | missed (pending) |
+| servo_residual | 49.7 to 50.3 % | 50.08 to 50.12 | 49.76 to 50.35 | 50.06 to 50.07 | 50.23 to 50.42 | missed at slow_hot and slow_cold (pending) |
+| servo_residual_tt | 49.7 to 50.3 % | 50.08 to 50.12 | — | — | — | met |
+| servo_balance_tt | 49.7 to 50.3 %, no offset | 49.80 | — | — | — | met |
+| servo_settling | ≤ 3.4 us | 2.57 | 3.45 | 1.94 | 3.46 | missed at slow_hot and slow_cold (pending) |
+| servo_power | ≤ 10 uW | 7.44 | — | — | — | met |
+| startup_doubled | 1 (last microsecond doubled) | 1 | 1 | 1 | 1 | met |
+| servo_start | ≤ 0.5 us | 0.473 | 0.495 | 0.494 | 0.398 | met |
+| servo_recovery | ≤ 5 us, 20 MHz | — | 2.71 | — | — | met |
 | input_absent | 0 edges | — | — | 0 | 0 | met |
-| input_return | ≤ 5 us | — | — | 3.14 | 5.35 | missed at slow_cold (pending) |
-| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.55 (mean + 3σ) | — | — | — | met |
+| input_return | ≤ 5 us | — | — | 4.89 | 5.5 (run's end) | missed at slow_cold (pending) |
+| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 2.10 (mean + 3σ) | — | — | — | met |
 
-The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner, and at 27 C and 1.2 V the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) and its smallest code step 0.28 ns at ff (0.49 ns at tt, 0.79 ns at ss, own row `line_step`, at least 0.1 ns) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Four planted faults are caught: the servo's swapped inputs fail `servo_balance_tt` (49.16 %), a removed substrate tie in the delay element fails the LU.b rule, the code lanes of bits 2 and 3 crossed at the line's first switch pair, rebuilt by `make layout` in the copy, fail `line_step` (−1.93 ns at tt, and the per-code delays that the model reads move), and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
+The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner, and at 27 C and 1.2 V the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) and its smallest code step 0.28 ns at ff (0.49 ns at tt, 0.79 ns at ss, own row `line_step`, at least 0.1 ns) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Five planted faults are caught: the servo's swapped inputs fail `servo_balance_tt`, the servo's bias without its start-up kick fails `servo_start` at every corner (0.88 to 1.27 us in `signoff sim` runs), a removed substrate tie in the delay element fails the LU.b rule, the code lanes of bits 2 and 3 crossed at the line's first switch pair, rebuilt by `make layout` in the copy, fail `line_step` (−1.93 ns at tt, and the per-code delays that the model reads move), and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
 
-The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual row at slow_hot, its settling row at slow_hot and fast_cold, and 60° of phase margin at slow_hot and slow_cold.
+The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual and settling rows at slow_hot and slow_cold.
 
-The doubler does not start after a supply ramp. The servo's pmos bias follows vdd up and its cascode gate is made from that same node, so the transconductor rests at zero current, the correction drifts to a clamp beyond the triangle and `qd` stops. The last microsecond of the start-up run is the undoubled 16 MHz clock at every corner, and the `servo_start` bench, which ramps the servo and its bias alone, finds both bias legs under 1 nA (`doc/failures.rst`, section 5.5). The whole-circuit benches start from an operating point in which the bias is on, so their figures describe a part that has started. A rebuilt bias with its cascode gate tapped from the reference string, small mirror units and a start-up pull-down started at every corner (startup 3.07 to 5.40 us, bias settled 0.09 to 0.30 us after vdd reached 1.08 V, in `signoff run` on a clean clone of commit b509c51), but its small mirrors raised the untrimmed alternation to 4.30 points at 3 sigma against the 3-point row that this servo meets, so it was not kept. The start-up, bias, recovery and input-return rows stay open.
+The doubler starts after a 1 us supply ramp at every corner, with the last microsecond of the start-up run doubled. The servo's bias takes its cascode gate from the reference string, drives 20 um² mirror units from a 32-unit diode fed by the reference, and pulls `vbp` down with a kick until a ready comparator trips, so both bias legs are within 5 % of their final current 0.40 to 0.50 us after vdd reaches 1.08 V (`doc/failures.rst`, sections 5.5 and 5.12). The first servo's bias rested at zero current after a ramp, which the whole-circuit benches, starting from an operating point, never showed. The start takes 5.47 us at slow_hot against 5, because the servo is released while the coupling network is still settling and its correction first runs about 23 mV away from its final value (section 5.14). The 20 um² units raised the untrimmed alternation from 1.55 to 2.10 points at 3 sigma, inside its 3-point row, and moved the loop's crossover down to 148 to 332 kHz, where the phase margin is 66 to 70°.
 
-The `input_return` bench starts from a settled state, stops the sine for 2.5 us at a zero crossing and returns it. With the crystal stopped `clk_out` makes no edge at slow_cold and fast_cold. After the return every cycle is inside 48 to 52 % after 3.14 us at fast_cold and 5.35 us at slow_cold, against 5 us. The delay element's coupling network is not parked while the servo is held, so the triangle's run to a rail kicks the amplifier's gate on both edges of the absence.
+The `input_return` bench starts from a settled state, stops the sine for 2.5 us at a zero crossing and returns it. With the crystal stopped `clk_out` makes no edge at slow_cold and fast_cold. After the return every cycle is inside 48 to 52 % after 4.89 us at fast_cold, but at slow_cold the output is still undoubled at the run's end, 5.5 us after the return. The missing-edge detector holds the servo within about 100 ns of the last edge, while the delay element's coupling network is not parked, and at slow_cold its kick pushes the held correction past the triangle's peak (section 5.14).
 
 The logic rows come from the same run. `logic` runs the controller's reset test in Icarus and its closed loop around the model at the model's parameters for each corner (`model/corners/`), where the search ends on the static code of each corner (8, 8, 7, 8) and every cycle after `done` is inside 48 to 52 % in the model. `flow` routes the controller through the kit's stock OpenROAD flow with slow and fast Liberty on a 60 by 60 um core.
 
@@ -160,8 +162,8 @@ The block benches give the figures in the following table, at tt.
 | `delay_line` | span at tt, ss and ff trim conditions (row `span` of `dbl_line` at ff) | 10.83, 17.41, 6.61 ns | 10.45, 16.63, 6.33 ns |
 | `delay_line` | largest rising against falling difference | 0.08 ns | 0.27 ns |
 | `delay_line` | power | 30.7 uW | 35.5 uW |
-| `servo` | `qd` after ±4 sigma (30 mV) steps, settling | | 49.70 and 49.85 % at tt (49.35 to 50.09 % over the corners), 3.19 us |
-| `amplifier_loop` | crossover, phase margin | | 264 kHz, 64.3° at tt (53.0° at slow_hot) |
+| `servo` | `qd` after ±4 sigma (30 mV) steps, settling | | 50.08 and 50.12 % at tt (49.76 to 50.42 % over the corners), 2.57 us |
+| `amplifier_loop` | crossover, phase margin | | 239 kHz, 69.8° at tt (66.0° at slow_hot) |
 
 The schematic figures are from `signoff sim` runs at tt during design. The extracted ones are from the sign-off runs of `signoff/dbl_delay.toml` and `signoff/dbl_line.toml`, and for the servo and its loop from the CI run above, with the core extracted and the servo from its schematic. The extracted line is slower and skews more than its schematic, because every stage node carries about 20 fF of wiring, some of it coupled to the other channel.
 
@@ -214,21 +216,21 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 
 | Run | CPU time | Budget |
 |---|---|---|
-| whole-circuit run (`doubler`, `doubler_small`), 32 cycles | 188 to 190 s a run on average | 90 s |
-| one `untrimmed` sample, 16 cycles | 132 s on average (3948 s for 30) | 90 s |
-| `trim_range`, two codes | 253 s | 180 s |
-| `startup` | 204 s on average | 120 s |
-| `amplifier_loop` | 259 s on average | 180 s |
-| `servo`, two 3.6 us runs | 203 s on average | 60 s |
-| `servo_zero` | 41 s | 60 s |
-| `servo_recovery`, two 5.2 us runs at 20 MHz | 167 s | 60 s |
-| `servo_start` (bias alone, 2.5 us) | 10 s | 30 s |
-| `input_return`, 8.5 us from a settled start | 314 s on average | |
-| `delay_element`, `delay_line` (drawn cells' own runs) | 33 and 28 s | 30 s |
-| `model`, block benches, servo, model and one 32-cycle run | 347 s on average | |
-| `flow` (OpenROAD) | 124 s | |
+| whole-circuit run (`doubler`, `doubler_small`), 32 cycles | 187 to 191 s a run on average | 90 s |
+| one `untrimmed` sample, 16 cycles | 135 s on average (4052 s for 30) | 90 s |
+| `trim_range`, two codes | 281 s | 180 s |
+| `startup` | 256 s on average | 120 s |
+| `amplifier_loop` | 260 s on average | 180 s |
+| `servo`, two 3.6 us runs | 223 s on average | 60 s |
+| `servo_zero` | 45 s | 60 s |
+| `servo_recovery`, two 5.2 us runs at 20 MHz | 228 s | 60 s |
+| `servo_start` (bias alone, 2.5 us) | 11 s | 30 s |
+| `input_return`, 8.5 us from a settled start | 282 s on average | |
+| `delay_element`, `delay_line` (drawn cells' own runs) | 20 and 25 s | 30 s |
+| `model`, block benches, servo, model and one 32-cycle run | 344 s on average | |
+| `flow` (OpenROAD) | 102 s | |
 
-The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). The figures in the table above are the time from each run's start to its log's end in `.ci/run` on a clean clone of commit 12a8ab1, where signoff ran one ngspice thread a core, so they stand for CPU time. That run took 1765 s (29.4 minutes) and 11178 s of user CPU time (186 CPU minutes) on 8 cores and closed with 116 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`). That is over the 150 CPU minutes that a 2-core machine needs, and no cut has been made yet (`signoff/pending`, `ci_cpu`). The 30 untrimmed samples take 36 % of it, the four `model` runs 13 % and the four `amplifier_loop` runs 9 %.
+The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). The figures in the table above are the time from each run's start to its log's end in `.ci/run` on a clean clone of commit dc19e92, where signoff ran one ngspice thread a core, so they stand for CPU time. That run took 1764 s (29.4 minutes) and 11526 s of user CPU time (192 CPU minutes) on 8 cores and closed with 116 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`). That is over the 150 CPU minutes that a 2-core machine needs and over the 180-minute ceiling (`signoff/pending`, `ci_cpu`). The 30 untrimmed samples take 36 % of it, the four `model` runs 12 % and the four `amplifier_loop` runs 9 %. A 1 ns maximum time step took the same CPU time as 0.3 ns, and a start at the servo's zero drive, which would have let the lead shrink from 16 to 4 periods, left more mismatch samples unsettled than the 50 % start (sections 3.13 and 3.14), so no cut has been made.
 
 ### 2.6 Model agreement and input sweep
 
