@@ -178,18 +178,9 @@ if {[dict get $corner process] ne "tt" || [dict get $corner vdd] != 1.2} {
     stop "the curves are recorded at tt alone"
 }
 set parameter_path [file join $::bench::root model corners tt.txt]
-if {[catch {open $parameter_path r} handle]} {
-    stop "no model parameters: $handle"
+if {[catch {::blocks::read_corner_parameters $parameter_path} parameters]} {
+    stop "no model parameters: $parameters"
 }
-set parameters [dict create]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^(line_(?:rise|fall)_ns)\s+(\d+)\s+(\S+)$} $line -> name index value]} {
-        dict set parameters $name,$index $value
-    } elseif {[regexp {^([a-z_]+)\s+(\S+)$} $line -> name value]} {
-        dict set parameters $name $value
-    }
-}
-close $handle
 
 set binary [file join $dir doubler_model.vvp]
 if {[catch {
@@ -201,11 +192,8 @@ if {[catch {
 
 # The model starts with quad and qd low, so its first input period is left out.
 for {set dly 0} {$dly < 16} {incr dly} {
-    if {![dict exists $parameters line_rise_ns,$dly] || ![dict exists $parameters line_fall_ns,$dly]} {
-        stop "$parameter_path has no line delay for code $dly"
-    }
-    set arguments [concat $plusargs +line_rise_ns=[dict get $parameters line_rise_ns,$dly] \
-        +line_fall_ns=[dict get $parameters line_fall_ns,$dly] +cycles=34]
+    set arguments [concat $plusargs +line_rise_ns=[lindex [dict get $parameters line_rise_ns] $dly] \
+        +line_fall_ns=[lindex [dict get $parameters line_fall_ns] $dly] +cycles=34]
     if {[catch {exec vvp -n $binary {*}$arguments} output]} {
         stop "vvp: $output"
     }

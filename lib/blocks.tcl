@@ -113,6 +113,44 @@ namespace eval ::blocks {
         xor_qd_fall_ns}
 }
 
+# A corner's model parameters, as make model-params writes them: scalars by
+# name, and the line's per-code delays as lists in code order.
+proc ::blocks::read_corner_parameters {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path (make model-params)"
+    }
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set parameters [dict create line_rise_ns {} line_fall_ns {}]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} continue
+        lassign $fields name first second
+        if {$name in {line_rise_ns line_fall_ns}} {
+            if {[llength $fields] != 3 || $first != [llength [dict get $parameters $name]]} {
+                error "$path: line out of order: $line"
+            }
+            dict lappend parameters $name $second
+        } elseif {[llength $fields] == 2 && [string is double -strict $first]} {
+            dict set parameters $name $first
+        } else {
+            error "$path: unreadable line: $line"
+        }
+    }
+    foreach name {period_ns advance_ns code} {
+        if {![dict exists $parameters $name]} {
+            error "$path gives no $name"
+        }
+    }
+    foreach name {line_rise_ns line_fall_ns} {
+        if {[llength [dict get $parameters $name]] != 16} {
+            error "$path gives [llength [dict get $parameters $name]] of 16 codes for $name"
+        }
+    }
+    return $parameters
+}
+
 # Compiles the model and its testbench into binary.
 proc ::blocks::model_build {binary} {
     set sources [list [file join $::bench::root model doubler_model.sv] \

@@ -23,46 +23,6 @@ proc stop {message} {
 }
 
 # ------------------------------------------------------------------------------
-# Parameter files
-# ------------------------------------------------------------------------------
-# Scalars by name, and the line's per-code delays as lists
-proc read_parameters {path} {
-    if {[catch {open $path r} handle]} {
-        stop "cannot read $path (make model-params)"
-    }
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set parameters [dict create line_rise_ns {} line_fall_ns {}]
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} continue
-        lassign $fields name first second
-        if {$name in {line_rise_ns line_fall_ns}} {
-            if {[llength $fields] != 3 || $first != [llength [dict get $parameters $name]]} {
-                stop "$path: line out of order: $line"
-            }
-            dict lappend parameters $name $second
-        } elseif {[llength $fields] == 2 && [string is double -strict $first]} {
-            dict set parameters $name $first
-        } else {
-            stop "$path: unreadable line: $line"
-        }
-    }
-    foreach name {period_ns advance_ns code} {
-        if {![dict exists $parameters $name]} {
-            stop "$path gives no $name"
-        }
-    }
-    foreach name {line_rise_ns line_fall_ns} {
-        if {[llength [dict get $parameters $name]] != 16} {
-            stop "$path gives [llength [dict get $parameters $name]] of 16 codes for $name"
-        }
-    }
-    return $parameters
-}
-
-# ------------------------------------------------------------------------------
 # Parameters at another input period
 # ------------------------------------------------------------------------------
 # The block benches run at 16 MHz. The passive advance, T^2/32 tau plus the
@@ -113,7 +73,9 @@ proc model_duties {binary parameters cycles} {
 
 set rows {}
 foreach corner $corners {
-    set parameters [read_parameters [file join $root model corners $corner.txt]]
+    if {[catch {::blocks::read_corner_parameters [file join $root model corners $corner.txt]} parameters]} {
+        stop $parameters
+    }
     foreach frequency $frequencies {
         lassign [model_duties $binary [at_frequency $parameters $frequency] $cycles] low high
         lappend rows [list $corner $frequency model $low $high]

@@ -171,5 +171,63 @@ test model-5.2 {the servo turns a rise against fall difference into a shift} -bo
     duties {compare_fall_ns 1.26}
 } -result {50.8000 50.8000 50.8000 50.8000}
 
+# ------------------------------------------------------------------------------
+# Corner parameter files
+# ------------------------------------------------------------------------------
+lappend auto_path [file join $root lib]
+package require blocks
+
+# A corner file of the model-params layout, with lines left out or added
+proc corner_file {name {drop {}} {extra {}}} {
+    set lines [list "# test corner" "period_ns 62.5" "advance_ns 0.76" "servo_duty_pct 49.8"]
+    foreach kind {line_rise_ns line_fall_ns} {
+        for {set code 0} {$code < 16} {incr code} {
+            lappend lines "$kind $code [expr {6.0 + 0.5*$code}]"
+        }
+    }
+    lappend lines "" "code 8"
+    set kept {}
+    foreach line $lines {
+        if {$line ni $drop} { lappend kept $line }
+    }
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts $handle [join [concat $kept $extra] \n]
+    close $handle
+    return $path
+}
+
+test corner-1.1 {scalars by name and the line delays in code order} -body {
+    set parameters [::blocks::read_corner_parameters [corner_file good.txt]]
+    list [dict get $parameters period_ns] [dict get $parameters code] \
+        [lindex [dict get $parameters line_rise_ns] 0] [lindex [dict get $parameters line_fall_ns] 15] \
+        [llength [dict get $parameters line_rise_ns]]
+} -result {62.5 8 6.0 13.5 16}
+
+test corner-1.2 {the recorded tt file reads, with all sixteen codes} -body {
+    set parameters [::blocks::read_corner_parameters [file join $root model corners tt.txt]]
+    list [llength [dict get $parameters line_rise_ns]] [llength [dict get $parameters line_fall_ns]]
+} -result {16 16}
+
+test corner-2.1 {a missing file fails} -body {
+    ::blocks::read_corner_parameters [file join $scratch none.txt]
+} -returnCodes error -match glob -result {cannot read *none.txt*}
+
+test corner-2.2 {a code out of order fails} -body {
+    ::blocks::read_corner_parameters [corner_file order.txt {"line_rise_ns 3 7.5"} {"line_rise_ns 3 7.5"}]
+} -returnCodes error -match glob -result {*line out of order*}
+
+test corner-2.3 {a garbled line fails} -body {
+    ::blocks::read_corner_parameters [corner_file garbled.txt {} {"advance_ns fast"}]
+} -returnCodes error -match glob -result {*unreadable line: advance_ns fast}
+
+test corner-2.4 {a missing scalar fails} -body {
+    ::blocks::read_corner_parameters [corner_file scalar.txt {"advance_ns 0.76"}]
+} -returnCodes error -match glob -result {*gives no advance_ns}
+
+test corner-2.5 {fifteen codes fail} -body {
+    ::blocks::read_corner_parameters [corner_file short.txt {"line_fall_ns 15 13.5"}]
+} -returnCodes error -match glob -result {*gives 15 of 16 codes for line_fall_ns}
+
 file delete -force $scratch
 cleanupTests
