@@ -65,7 +65,7 @@ XRB5  rb4  rb5   vss rppd w=0.5u l=147u b=0   ; same unit
 XRB6  rb5  rb6   vss rppd w=0.5u l=147u b=0   ; same unit
 XRB7  rb6  vcn   vss rppd w=0.5u l=147u b=0   ; same unit
 XRB8  vcn  vbn   vss rppd w=0.5u l=147u b=0   ; same unit, its drop lifts the cascode gate
-XMNBD vbn  vbn   vss  vss sg13_lv_nmos w=10u l=10u ng=20   ; 1.6 uA, twenty fingers of the nmos unit so the mirror ratios hold at every corner
+XMNBD vbn  vbn   vss  vss sg13_lv_nmos w=10u l=10u ng=20   ; 1.6 uA, twenty 0.5 by 10 um fingers at the nmos unit's density
 XCBN  vbn  vss cap_cmim w=5u l=5u   ; 37 fF against clock kick
 
 * The cascode gate is the reference string's last tap, so no gate of the
