@@ -48,14 +48,14 @@ Vdd   vdd 0 {vdd}
 
 @DRIVE@
 
-XDELAY sq quad trip bias_dl vdd 0 dbl_delay
+XDELAY sq quad trip bias_dl act vdd 0 dbl_delay
 XLINE  0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 Cqd    qd 0 5f
 
 * Tone sources in series, from qd (return) to tone@LAST@ (forward)
 Vlink  qd tone0 0
 @TONES@
-XSERVO tone@LAST@ sq trip bias_dl vdd 0 dbl_servo
+XSERVO tone@LAST@ sq trip bias_dl act vdd 0 dbl_servo
 
 @START@
 save v(qd) v(tone@LAST@)

@@ -25,9 +25,10 @@ Csq sq 0 20f
 * ------------------------------------------------------------------------------
 * Device under test, loaded by the delay line's fixed channel
 * ------------------------------------------------------------------------------
-* Own supply, so the power figure is the element's alone.
+* Own supply, so the power figure is the element's alone. The park switch
+* is held off from it, as the released servo holds it.
 Vdut vdut 0 {vdd}
-XDUT sq quad bias bias vdut 0 dbl_delay
+XDUT sq quad bias bias vdut vdut 0 dbl_delay
 XLOAD 0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 
 .ic v(xdut.tri)={vdd/2}

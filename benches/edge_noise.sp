@@ -20,7 +20,7 @@ XMND2 sq   drv2 0   0   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u p
 XMPD2 sq   drv2 vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Csq sq 0 20f
 
-XDUT  sq quad bias bias vdd 0 dbl_delay
+XDUT  sq quad bias bias vdd vdd 0 dbl_delay
 XLOAD 0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 
 * ------------------------------------------------------------------------------
@@ -29,7 +29,7 @@ XLOAD 0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 * Its input sits at the mean of sq, so the gate rests at the replica's trip
 * point and both gain stages are at their own, as at the triangle's crossing.
 Vnin nin 0 dc {vdd/2} ac 1
-XNOISE nin nquad nbias nbias vdd 0 dbl_delay
+XNOISE nin nquad nbias nbias vdd vdd 0 dbl_delay
 XNLOAD 0 nref nquad nqd 0 0 0 0 vdd 0 dbl_line
 
 * ------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ set gate [format "pwl(time, 0, 1, %.6g, 1, %.6g, 0, %.6g, 0, %.6g, 1, 1, 1)" \
     $off_at [expr {$off_at + 1e-10}] $on_at [expr {$on_at + 1e-10}]]
 set sine "Bsine sine 0 v = 0.6 + amplitude/2*sin(2*pi*freq*time)*$gate"
 
-set probes {v(xtop.xservo.act) v(xtop.xservo.active) v(xtop.xservo.hold) v(xtop.bias_dl) v(xtop.trip_dl) v(xtop.qd)}
+set probes {v(xtop.act_dl) v(xtop.xservo.missing) v(xtop.xdelay.gate) v(xtop.xservo.active) v(xtop.xservo.hold) v(xtop.bias_dl) v(xtop.trip_dl) v(xtop.qd)}
 set measure "wrdata clk_out.txt v(clk_out)\nwrdata probes.txt [join $probes]"
 set make_main [list apply {{corner code state stop sine probes measure step} {
     set body [::bench::code_sources $code]

@@ -5,7 +5,9 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require blocks
 package require settled
 
-set cycles 32
+# Sixteen input periods, the shortest window that the settling check takes;
+# the row reads no spectrum, and 32 periods cost another 55 s a corner.
+set cycles 16
 
 lassign [::bench::start model.tcl] corner code
 set dir [dict get $corner dir]

@@ -90,11 +90,11 @@ Vserv vserv 0 {vdd}
 
 @DRIVE@
 
-XDELAY sq quad trip offset vdd 0 dbl_delay
+XDELAY sq quad trip offset act vdd 0 dbl_delay
 Voff   offset bias_dl @OFFSET@
 XLINE  0 ref quad qd 0 0 0 0 vdd 0 dbl_line
 Cqd    qd 0 5f
-XSERVO qd sq trip bias_dl vserv 0 dbl_servo
+XSERVO qd sq trip bias_dl act vserv 0 dbl_servo
 
 @START@
 @RUNS@

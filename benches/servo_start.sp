@@ -33,8 +33,8 @@ Cqd   qd   0 10f
 * ------------------------------------------------------------------------------
 * Delay element for trip and the servo
 * ------------------------------------------------------------------------------
-XDELAY sq quad trip bias_dl vdd 0 dbl_delay
-XSERVO qd sq trip bias_dl vdd 0 dbl_servo
+XDELAY sq quad trip bias_dl act vdd 0 dbl_delay
+XSERVO qd sq trip bias_dl act vdd 0 dbl_servo
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ set vdd    [dict get $corner vdd]
 # Supply ramp from zero, crystal already running
 # ------------------------------------------------------------------------------
 # The servo's bias, release and correction and qd are kept for a failed start.
-set probes {xtop.xservo.vbp xtop.xservo.vcn xtop.xservo.act
+set probes {xtop.xservo.vbp xtop.xservo.vcn xtop.act_dl xtop.xdelay.gate
             xtop.xservo.hold xtop.bias_dl xtop.trip_dl xtop.qd}
 
 proc startup_deck {corner code ramp stop probes step} {

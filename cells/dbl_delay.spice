@@ -2,7 +2,7 @@
 * dbl_delay.spice    integrator quadrature element with restoring comparator
 * ==============================================================================
 
-.subckt dbl_delay in out trip bias vdd vss
+.subckt dbl_delay in out trip bias park vdd vss
 
 * ------------------------------------------------------------------------------
 * Integrator, tau = 95 kOhm x 2 pF = 190 ns (3 T at 16 MHz)
@@ -42,6 +42,16 @@ XRB5 rb4  rb5  vss rppd w=0.5u l=147u b=0   ; same unit
 XRB6 rb5  rb6  vss rppd w=0.5u l=147u b=0   ; same unit
 XRB7 rb6  rb7  vss rppd w=0.5u l=147u b=0   ; same unit
 XRB8 rb7  gate vss rppd w=0.5u l=147u b=0   ; same unit
+
+* Park switch. While the servo is held, park is low and the string's tap rb7
+* sits on trip, so the coupling network settles through 75 kOhm and the
+* switch, about 0.15 us, after the input stops or returns, not through
+* 600 kOhm in 0.6 us. The gate keeps its triangle and its mean while parked,
+* so the switch opens at the release with no step. A switch on the gate
+* itself would stop the triangle, and then the capacitor holds the
+* triangle's value at the instant of release, up to its whole peak off the
+* mean (failure note 5.15).
+XMPK rb7 park trip vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 75 kOhm at slow_cold, as one string unit; 1 um gave 340 kOhm
 
 * ------------------------------------------------------------------------------
 * Amplifier, three unit inverters in parallel (gain about 25)

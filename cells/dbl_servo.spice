@@ -2,7 +2,7 @@
 * dbl_servo.spice    duty servo of the quadrature clock
 * ==============================================================================
 
-.subckt dbl_servo in clock trip out vdd vss
+.subckt dbl_servo in clock trip out act vdd vss
 
 * ------------------------------------------------------------------------------
 * Complement of qd
@@ -151,13 +151,17 @@ XMPU  upsw  vbp  upsrc vdd sg13_lv_pmos w=2u l=10u  ad=0.68p as=0.68p pd=4.68u p
 XMPUE out   actb upsw  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; opens while the detector holds
 
 * While the servo is held, out and the integrator are tied to trip, so the
-* coupling network settles through the replica and the servo starts from zero
-* correction. Both gates are driven fully off while the servo runs,
-* so they leak nothing into the integrator.
-XMNRO out   actb trip  vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u    ; reset to trip
-XMPRO out   act  trip  vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u    ; reset to trip, pmos half
-XMNRH hold  actb trip  vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u    ; reset to trip
-XMPRH hold  act  trip  vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.88u ps=1.88u    ; reset to trip, pmos half
+* servo starts from zero correction, and act parks the delay element's
+* coupling network on trip through its string tap, so that network carries no
+* current into out and settles in about 0.15 us. Both gates are driven fully
+* off while the servo runs, so they leak nothing into the integrator. Each
+* switch pair is about 60 kOhm at slow_cold, so a correction wound up before
+* a stop of the input is gone within a microsecond of hold; the first pairs,
+* a fifth as wide, left 12 mV after 2.5 us.
+XMNRO out   actb trip  vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; reset to trip
+XMPRO out   act  trip  vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; reset to trip, pmos half
+XMNRH hold  actb trip  vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; reset to trip
+XMPRH hold  act  trip  vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; reset to trip, pmos half
 
 * ------------------------------------------------------------------------------
 * Integrator, zero on the coupling pole, referred to trip
@@ -198,9 +202,13 @@ XMPLM loo    lod  vdd    vdd sg13_lv_pmos w=1u l=2u  ad=0.34p as=0.34p pd=2.68u 
 * ------------------------------------------------------------------------------
 * Two beat nodes, one recharged while sq is high and one while it is low,
 * each drained by a mirror leg. A sq stuck at either level lets one of them
-* fall within about 100 ns, which raises missing. missing holds the servo at
-* once and empties the slow release node, so every start and every return of
-* the input waits about 40 cycles for the coupling network to settle.
+* fall within about 100 ns (about 0.2 us at slow_cold), which raises missing.
+* missing holds the servo at once and empties the slow release node, so every
+* start and every return of the input waits 35 to 50 cycles over the corners:
+* the squarer's own coupling settles after a supply ramp within that count,
+* and the parked coupling network of the delay element long before it. With
+* half the count the servo started at slow_hot while the duty of sq was still
+* rising, and the output took 5.43 us to settle (failure note 5.15).
 XMNCI clockb clock vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum, light load on sq
 XMPCI clockb clock vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; twice the nmos
 
@@ -221,8 +229,11 @@ XMPM2 missing beatl vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1
 * onto active, and a mirror leg drains it.
 XMPP1 pump   clock  vdd    vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; charges the pump while sq is low
 XMPP2 active clockb pump   vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; shares it onto active while sq is high
-XCP   pump   vss cap_cmim w=5u l=5u     ; 37 fF, about 14 cycles of pump time constant on active
-XCA   active vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF
+XCP   pump   vss cap_cmim w=5u l=5u     ; 37 fF, about 55 cycles of pump time constant on active
+XCA1  active vss cap_cmim w=18.2u l=18.2u   ; 0.5 pF, four make 2 pF
+XCA2  active vss cap_cmim w=18.2u l=18.2u   ; same unit
+XCA3  active vss cap_cmim w=18.2u l=18.2u   ; same unit
+XCA4  active vss cap_cmim w=18.2u l=18.2u   ; same unit
 XMNAL active vbn  vss vss sg13_lv_nmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; 12 nA leak, missing does the fast reset
 XMNAR active missing vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; empties active while an edge is missing
 
@@ -231,7 +242,8 @@ XMNA1 activeb active vss vss sg13_lv_nmos w=0.15u l=1u ad=0.05p as=0.05p pd=0.98
 XMPA1 activeb active vdd vdd sg13_lv_pmos w=0.3u  l=1u ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   ; weak, slow input
 
 * act is the NOR of activeb, missing and rdyb: the servo runs only with its
-* bias up, edges arriving and the release count done.
+* bias up, edges arriving and the release count done. act also leaves the
+* servo as the delay element's park input.
 XMNG1 act  activeb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
 XMNG2 act  missing vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum
 XMNG3 act  rdyb    vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum

@@ -16,8 +16,8 @@ XSCHMITT amp_out sq thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 vdd vss
 * ------------------------------------------------------------------------------
 * Quadrature path and delay line
 * ------------------------------------------------------------------------------
-XDELAY   sq quad trip_dl bias_dl vdd vss dbl_delay
-XSERVO   qd sq trip_dl bias_dl vdd vss dbl_servo
+XDELAY   sq quad trip_dl bias_dl act_dl vdd vss dbl_delay
+XSERVO   qd sq trip_dl bias_dl act_dl vdd vss dbl_servo
 XLINE    sq ref quad qd dly0 dly1 dly2 dly3 vdd vss dbl_line
 
 * ------------------------------------------------------------------------------

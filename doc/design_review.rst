@@ -287,13 +287,20 @@ resolution, which is not yet changed.
        releases too early after it returns.
      - High
      - A missing-edge detector of two beat nodes holds the servo within
-       about 100 ns of a lost edge, and the release waits for the bias and
-       for 40 cycles of edges (failure note 5.7). The coupling network is
-       not parked at ``trip`` while the servo is held, because that needs
-       switches inside the drawn delay element, and at slow_cold it pushes
-       the held correction past the triangle (failure note 5.14).
+       about 100 ns of a lost edge at tt (0.2 to 0.4 us at slow_cold, more
+       than the two periods at 12 MHz of the plan), and the release waits
+       for the bias and for 35 to 50 cycles of edges, by which time the
+       squarer's coupling has settled after a supply ramp. While held, the
+       servo's ``act`` parks the delay element's coupling network: a switch
+       ties the bias string's tap ``rb7`` to ``trip``, so the network
+       settles in about 0.15 us and the gate keeps its triangle and its
+       mean, and the switch opens at the release with no step. The plan's
+       park (integrator drive cut, triangle and gate held) was not built: a
+       gate held at ``trip`` leaves the capacitor at the triangle's value at
+       the instant of release, up to its peak off the mean, and a slow
+       release rectifies the triangle (+57 mV measured, failure note 5.15).
      - ``input_absent`` and ``input_return`` rows (slow_cold, fast_cold),
-       ``signoff/pending``
+       ``startup`` row, failure note 5.15
    * - 28. A watchdog that returns the correction to zero locks out a
        4 sigma part.
      - High

@@ -235,6 +235,20 @@ leaves the model time alone. The segment start and the 16-period lead cut a
 32-cycle run from 78 to 59 periods of simulated time, still about twice the
 90 s budget, which assumed 120 transistors at a 0.2 ns step.
 
+The first 0.5 us of the model bench's tt run (ngspice with ``rusage``) took
+3573 accepted and 1120 rejected time points and 17,843 iterations, 86 % of
+the time in loading the devices. The rejections are truncation-error
+rejections: ``itl4`` of 20 to 100 changed no count. Against the same run with
+``trtol=2`` (gear and trap agree there within 8 ps), gear at the default
+``trtol`` moves single cycles of ``clk_out`` by up to 0.16 points, trap by
+0.24 points with 18 % fewer iterations, and trap at ``trtol=5`` by 0.17
+points with 12 % fewer. That saving would move every recorded figure and
+code, and gear is what cured the kit's time-step failures (section 3.2), so
+the method stays. Reading the 30 untrimmed samples of a CI run with the
+window opened earlier, a 12-period lead leaves sample 4 unsettled and a
+16-period lead none, so the lead stays. The model bench's window is 16
+input periods, the settling check's least, since its row reads no spectrum.
+
 3.15 An error check that never fired
 ------------------------------------
 The bench library matched ngspice's error lines with ``\b`` in a Tcl
@@ -498,9 +512,56 @@ slow_cold the 0.3 and 0.6 um hold switches conduct weakly at mid-rail, so
 pushed the held correction to +88 mV, past the triangle's peak. ``qd`` stuck
 high and the servo pulled back at about 20 mV/us, so the output was still
 the undoubled clock 5.5 us after the return. Switches about seven times
-wider gave the same 5.5 us. Parking the coupling network (integrator drive
-cut, triangle and gate held at ``trip``) is the fix, and it
-needs switches and a port inside the drawn delay element.
+wider gave the same 5.5 us. The fix, a parked coupling network, stronger
+hold switches and a longer release count, is note 5.15.
+
+5.15 Parked coupling network
+----------------------------
+The delay element now has a park input, driven by the servo's ``act``. While
+the servo is held, a 4 um pmos ties the bias string's tap ``rb7`` (75 kOhm
+from the gate) to ``trip``, the hold switches on ``out`` and the integrator
+are 2 um wide, and the release count of the activity detector is four times
+longer (2 pF on ``active``). In ``signoff sim`` runs on the extracted core
+``input_return`` went from 5.5 us (undoubled) to 3.66 us at slow_cold and
+from 4.89 to 2.45 us at fast_cold, and ``startup`` at slow_hot from 5.47 to
+4.43 us. The ways that failed, each from such runs (the first four on the
+schematic with ``--schematic``):
+
+- A pmos clamp on the gate itself, with ``active`` on its gate, opened
+  before the servo's bias was up at start-up and changed nothing (5.49 us).
+  A 1 um pmos conducts about 340 kOhm at slow_cold at mid-rail, and even on
+  the gate it let ``out`` sit 46 mV off ``trip`` while held.
+- A clamp on the gate opened by a slow ramp (one pmos unit charging 37 fF
+  at about 1 V/us) after the release: while the switch passes through weak
+  inversion it rectifies the triangle, and the gate's mean moved from 0 to
+  +57 mV above ``trip`` at slow_hot, so ``qd`` stuck for 1.8 us after the
+  release. A clamp on the gate opened at once instead leaves the capacitor
+  at the triangle's value at that instant, up to its whole peak (about
+  48 mV) off the mean. Both are why the switch sits on a tap and the gate
+  keeps its triangle.
+- The tap at ``rb5`` (225 kOhm) left the gate settling with about 0.5 us at
+  slow_cold. ``rb7`` settles faster; it rectifies 3 mV at slow_cold in a
+  bench of the switch and string alone (0.1 mV at slow_hot).
+- The first hold switches (0.3 and 0.6 um) took about 2.5 us to undo the
+  correction that the servo winds up before ``missing`` rises, and still
+  left 12 mV at the return.
+- On the extracted core ``startup`` at slow_hot then read 5.43 us with the
+  release count doubled and 4.75 us with it tripled: after a supply ramp the
+  duty of ``sq`` rises from 28 % at 0.75 us to 49.8 % at 3 us as the
+  squarer's coupling settles, and through the parked network that drift
+  holds the gate 20 mV above ``trip``. The servo then starts against a
+  moving input. With four times the count it starts at 3.27 us.
+- Beat legs at the reference's own density (1.5 by 10 um, three fingers)
+  would flag a stopped sine within about 115 ns at slow_cold and track the
+  corners within a factor 1.8, against 3.2 for the 2 um legs. Their gate
+  area on ``vbn`` moved ``servo_start`` to 0.509 us at slow_hot and 0.501 us
+  at fast_cold, over its 0.5 us, and two fingers with 24 fF beats still read
+  0.504 us. Shorter beat capacitors with the old legs would flag the stop in
+  about 60 ns at fast_cold, too close to the 42 ns half period at 12 MHz.
+  The legs and beats stay as they were: ``missing`` rises about 0.2 to
+  0.4 us after the stop at slow_cold, over the two periods at 12 MHz that
+  the plan asks for. The stronger hold switches undo what the servo winds
+  up meanwhile, and ``input_return`` read the same 3.66 us with either leg.
 
 
 6. Model

@@ -25,9 +25,12 @@ set columns {
     XMNT*/XMPT*
     XMNS*/XMPS*
     XMNB*/XMPB*
+    XMPK*
 }
-# Nets leaving the rows
-set leaving {trip gate out}
+# Nets leaving the rows. The park switch sits last, over the string's right
+# end, where its tap leaves downwards.
+set park_tap [lindex [dict get $netlist XMPK] 1 0]
+set leaving [list trip gate out park $park_tap]
 
 # ------------------------------------------------------------------------------
 # Floorplan, um
@@ -213,6 +216,7 @@ for {set row 0} {$row < 10} {incr row} {
     set centre [expr {($bottom + $upper) / 2.0}]
     lappend ends [list $centre [expr {$left + 0.15}] [expr {$right - 0.15}]]
 }
+set bias_ends $ends
 for {set row 1} {$row < 8} {incr row} {
     lassign [lindex $ends $row] y1 left1 right1
     lassign [lindex $ends [expr {$row + 1}]] y2
@@ -270,6 +274,26 @@ draw::label gate metal4 [expr {$gate_left - 0.2}] [expr {$gate_y - 0.2}] \
 lassign [dict get $rows ends out] x y
 draw::label out metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y
 
+lassign [dict get $rows ends park] x y
+draw::label park metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y
+
+# The park switch's tap. Its lane runs down on Metal2 past the vss rail and
+# the bus, turns to Metal3 above the string's shorted dummy row, and lands on
+# the Via1 pad of the tap's upper resistor at the string's turn, where the
+# Via2 pad adds no Metal2 edge: the turn between the two Via1 pads is too
+# short to hold a pad of its own.
+lassign [dict get $rows ends $park_tap] tap_lane_x tap_lane_top
+set tap_index [string range $park_tap 2 end]
+lassign [lindex $bias_ends $tap_index] tap_y1 tap_left tap_right
+lassign [lindex $bias_ends [expr {$tap_index + 1}]] tap_y2
+set tap_x [expr {($tap_index % 2 ? $tap_right : $tap_left) - 0.04}]
+set tap_y [expr {$tap_y2 + 0.23}]
+set tap_drop_y [expr {$bus_y - 0.5}]
+draw::wire metal2 0.2 [list $tap_lane_x $tap_lane_top $tap_lane_x $tap_drop_y]
+draw::via via2 $tap_lane_x $tap_drop_y
+draw::wire metal3 0.2 [list $tap_lane_x $tap_drop_y $tap_lane_x $tap_y $tap_x $tap_y]
+draw::via via2 $tap_x $tap_y
+
 # Replica hold capacitor above the rows, top plate to trip
 set hold_side [size XCBR w]
 set hold_half [expr {$hold_side / 2.0 + 0.6}]
@@ -287,12 +311,26 @@ draw::via via2 $trip_x $hold_y
 draw::wire metal2 0.2 [list $trip_x $hold_y $trip_x $trip_y]
 draw::label trip metal2 [expr {$trip_x - 0.1}] [expr {$trip_y - 0.2}] [expr {$trip_x + 0.1}] $trip_y
 
-# Hold capacitor bottom plate to the array on Metal5, clear of the tri stack
+# Hold capacitor bottom plate to the array on Metal5, clear of the tri stack.
+# The strap lands on the side of one ring unit of column 4, never across the
+# gap between two of them, and on the hold capacitor's own plate.
 set strap_low [expr {$hold_y - $hold_half + 0.5}]
+set hold_top  [expr {$hold_y + $hold_half - 0.5}]
+for {set row 0} {$row < 4} {incr row} {
+    lassign [unit_centre 4 $row] x y
+    set unit_low  [expr {$y - $unit_half + 0.5}]
+    set unit_high [expr {$y + $unit_half - 0.5}]
+    if {$strap_low + 1.0 <= $unit_high} {
+        set strap_low [expr {max($strap_low, $unit_low)}]
+        break
+    }
+}
+if {$strap_low + 1.0 > $hold_top} {
+    error "hold capacitor strap at $strap_low um finds no ring unit beside the hold capacitor"
+}
 if {abs($strap_low + 0.5 - $tri_y) < 2.0} {
     error "hold capacitor strap at $strap_low um meets the tri stack at $tri_y um"
 }
-lassign [unit_centre 4 1] x y
 draw::rect metal5 [expr {$x + $unit_half}] $strap_low [expr {$hold_x - $hold_half}] \
     [expr {$strap_low + 1.0}]
 
