@@ -509,14 +509,16 @@ supply ramp at tt, with the crystal already running, is shown in the figure
 below. It comes from the ``curves`` run at tt with the core extracted. An
 output cycle counts as doubled when its period is within 10 % of 31.25 ns.
 
-The doubler starts. ``qd`` runs from 0.35 us after the ramp, stops high at
-0.52 us while the coupling network is still settling with the servo held,
-and runs again from 2.52 us at 88 % duty. ``clk_out`` carries the undoubled
-16 MHz clock until then and doubles from 2.61 us, its first doubled cycles
-at 86 % duty, and the servo brings them inside 48 to 52 % by 4.30 us. The startup row of section 4.1 is
-met at tt, fast_cold and slow_cold and missed at slow_hot (5.47 us, see the
-design failures, sections 5.12 and 5.14). The curve comes from
-``make curves-startup`` on commit dc19e92.
+The doubler starts. While the servo is held its park input keeps the delay
+element's coupling network on ``trip`` through a tap of the bias string, and
+the gate keeps its triangle, so ``qd`` runs from 0.04 us after the ramp. Its
+duty is 79 % at first, while the squarer's own coupling settles and the
+servo waits for its bias and its release count, and falls towards 50 %.
+Every ``clk_out`` period is within 10 % of 31.25 ns from 0.61 us, its duty
+alternating between the two halves of each input cycle, and the last cycle
+outside 48 to 52 % starts at 2.33 us. The curve was recorded by
+``make curves-startup`` with the circuit of commit 87f26d4 at the tt code
+1/1/8; the startup row of section 4.1 comes from the CI run named there.
 
 .. figure:: startup.png
 

@@ -259,6 +259,31 @@ now uses ``\y``, and tests run a deck with and without an error through
 ngspice. The first runs after the change stopped on ``.ic`` lines that named
 servo nodes a netlist did not have, which the old check had let pass.
 
+
+3.16 Servo benches held at their start
+--------------------------------------
+The servo, loop-gain and recovery benches start the servo and the delay
+element from ``.ic`` levels and an operating point. With ``sq`` static at
+the operating point, one beat node of the activity detector sits at vss, so
+the first half period reads as a missing edge, empties the release node and
+holds the servo, with its correction reset to ``trip``, for the whole
+release count. With the 0.5 pF release node that hold lasted about 0.85 us
+at tt, and it hid a fault: the ``servo_recovery`` run, which starts the
+correction at a clamp, was reset to zero correction by it and read 2.71 us.
+With the 2 pF node of note 5.15 the hold grew to 1.15 us and CI read
+``servo_balance_tt`` 54.22 %, a phase margin of 30 degrees at tt and a model
+gap of 4.26 points. The beat nodes now start at vdd in these benches and in
+the whole-circuit starts (whose release node had stayed at 0.88 V, so their
+figures did not move). In ``signoff sim`` runs with that start
+``servo_balance_tt`` reads 50.14 %, the phase margin 62.1, 62.1, 62.6 and
+56.0 degrees at tt, slow_hot, fast_cold and slow_cold, and
+``servo_recovery`` at slow_hot 5.2 us, the run's end, with ``qd`` still
+stuck: from the clamp the live servo pulls the correction back at about
+15 to 20 mV/us (60 to 24 mV in the first 2 us). The output then sinks about
+15 nA (the drop across the zero resistor) while ``hio`` sits at 0.43 to
+0.55 V, so the up source that the upper clamp should cut off may still
+conduct; that was not traced further. Both rows are open again.
+
 4. Delay line
 =============
 

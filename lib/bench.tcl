@@ -185,12 +185,15 @@ Csq   sq   0 20f}
 # Settled levels of the delay element and servo for a given correction
 # (an expression, zero by default): the triangle at the mean of sq, the gate,
 # bias and integrator at the replica's trip point plus the correction, the
-# sense nodes at a quarter of vdd and the detector near vdd. The deck names
-# its instances XDELAY and XSERVO and its trip node trip.
+# sense nodes at a quarter of vdd and the detector near vdd: its release node
+# and both beat nodes, which the operating point of a static sq leaves at
+# vss, so that the first half period would read as a missing edge, empty the
+# release node and hold the servo for its whole release count. The deck
+# names its instances XDELAY and XSERVO and its trip node trip.
 proc ::bench::servo_start {{correction 0}} {
     return [string map [list @CORR@ $correction] {.ic v(xdelay.tri)={vdd/2} v(xdelay.gate)={trip0+@CORR@} v(bias_dl)={trip0+@CORR@} v(xservo.hold)={trip0+@CORR@}
 + v(xservo.divp)={vdd/4} v(xservo.divn)={vdd/4} v(xservo.sensp)={vdd/4} v(xservo.sensn)={vdd/4}
-+ v(xservo.active)={vdd-0.15}
++ v(xservo.active)={vdd-0.15} v(xservo.beath)={vdd} v(xservo.beatl)={vdd}
 
 .control
 op

@@ -49,6 +49,11 @@ namespace eval ::settled {
 #   shape    no level, the node's own value at the phase; the first segment
 #            starts it at the supply plus the argument, or at its operating
 #            point where the argument is empty
+#
+# The activity detector's release node and its two beat nodes start near vdd,
+# as they run. The operating point of a static sq leaves one beat at vss,
+# which reads as a missing edge, empties the release node and holds the
+# servo for its whole release count of 35 to 50 periods.
 namespace eval ::settled {
     variable starts {
         {clk_in              fixed  0.6}
@@ -66,6 +71,8 @@ namespace eval ::settled {
         {xtop.xservo.rfn2    source {xtop.xservo.inb 0.5}}
         {xtop.xservo.sensn   source {xtop.xservo.inb 0.5}}
         {xtop.xservo.active  shape  -0.15}
+        {xtop.xservo.beath   shape  0}
+        {xtop.xservo.beatl   shape  0}
         {xtop.amp_out        shape  {}}
         {xtop.xdelay.amp     shape  {}}
     }

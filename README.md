@@ -23,14 +23,14 @@ The blocks are hand-written SPICE subcircuits under `cells/`, one block a file, 
 |---|---|---|
 | `dbl_squarer` | 0.5 pF cmim coupling (τ_hp = 0.25 us), inverter amplifier with a shunt load (gain 5.6), replica bias through a 0.49 MOhm rppd | `in out bias bias_fb vdd vss` |
 | `dbl_schmitt` | six-transistor Schmitt trigger, binary-weighted feedback banks on each threshold | `in out thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 vdd vss` |
-| `dbl_delay` | 95 kOhm rppd and 2 pF cmim integrator (τ = 190 ns), 1 pF and 600 kOhm coupling (τ_hp = 0.6 us), three parallel amplifier units, replica at `trip`, trip-point stage, Schmitt trigger | `in out trip bias vdd vss` |
-| `dbl_servo` | two equal inverters into equal 0.5 dividers and two-pole rppd and cmim filters, folded transconductor on 20 um² mirror units, bias from a 600 kOhm reference string with a start-up kick until a ready comparator trips, integrating cmim with a series rppd referred to `trip`, correction clamp near ±47 mV, missing-edge detector and slow release on `sq` | `in clock trip out vdd vss` |
+| `dbl_delay` | 95 kOhm rppd and 2 pF cmim integrator (τ = 190 ns), 1 pF and 600 kOhm coupling (τ_hp = 0.6 us), three parallel amplifier units, replica at `trip`, trip-point stage, Schmitt trigger, park switch from the coupling string's tap `rb7` to `trip` | `in out trip bias park vdd vss` |
+| `dbl_servo` | two equal inverters into equal 0.5 dividers and two-pole rppd and cmim filters, folded transconductor on 20 um² mirror units, bias from a 600 kOhm reference string with a start-up kick until a ready comparator trips, integrating cmim with a series rppd referred to `trip`, correction clamp near ±47 mV, missing-edge detector and slow release on `sq`, whose release `act` also parks the delay element | `in clock trip out act vdd vss` |
 | `dbl_line` | trimmed and fixed channels of four current-starved stages, starving current from a replica of the amplifier unit plus an rppd reference, switched cmim loads | `ref_in ref_out quad_in quad_out dly0 dly1 dly2 dly3 vdd vss` |
 | `dbl_xor` | transmission-gate XOR with delay-matched true and complement rails, output driver | `a b out vdd vss` |
 | `dbl_detect` | duty detector beside the macro: complement inverter, equal drives into 1.5 MOhm rhigh strings and 0.8 pF cmim integrators reset by `clear`, StrongARM comparator on `strobe`, SR latch | `clk_out clear strobe higher vdd vss` |
 | `dbl_top` | the macro | `clk_in clk_out thr_hi0 thr_hi1 thr_hi2 thr_lo0 thr_lo1 thr_lo2 dly0 dly1 dly2 dly3 vdd vss` |
 
-The squarer's replica loop is opened at a port pair (`bias` is the replica's output, `bias_fb` its input), which `dbl_top` joins. The servo reads `qd` and `sq` and drives `bias_dl`, the delay element's bias input, as `trip` plus its correction.
+The squarer's replica loop is opened at a port pair (`bias` is the replica's output, `bias_fb` its input), which `dbl_top` joins. The servo reads `qd` and `sq` and drives `bias_dl`, the delay element's bias input, as `trip` plus its correction. While the servo is held, its `act` (net `act_dl`) is low and parks the delay element's coupling network on `trip` through the string's tap `rb7`, so that network settles in about 0.15 us and the gate keeps its triangle and its mean (`doc/failures.rst`, section 5.15).
 
 The delay element and the delay line are drawn by Magic Tcl scripts under `layout/` from the kit's device generators, and every whole-circuit bench simulates their extracted netlists (capacitance only). The other leaves are simulated from their schematics with estimated wire loads.
 
