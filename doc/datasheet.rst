@@ -181,7 +181,7 @@ slow_cold (ss, 1.08 V, −40 C, wcs passives). Each process is trimmed at
 ----------------------
 
 Every figure in the following table comes from ``signoff run`` in the CI
-run on a clean clone of commit dc19e92. The delay element and the delay line
+run on a clean clone of commit 90125e8. The delay element and the delay line
 were simulated from their extracted layouts (capacitance only) and the other
 leaves from their schematics with wire estimates, which is marked extracted.
 The codes are those of section 5. A dash marks a row that is judged at tt
@@ -210,28 +210,28 @@ its row.
      - met
    * - duty (%)
      - 48 to 52
-     - 49.01 to 49.39
-     - 50.26 to 50.61
-     - 49.97 to 50.45
-     - 49.52 to 50.41
+     - 49.64 to 50.04
+     - 51.22 to 51.61
+     - 48.76 to 49.10
+     - 50.47 to 51.34
      - extracted
      - met
    * - spur_f0 (dBc)
      - ≤ −28
-     - −45.8
-     - −46.8
-     - −47.7
-     - −35.8
+     - −45.9
+     - −45.1
+     - −47.6
+     - −36.1
      - extracted
      - met
    * - spur_4f0 (dBc)
      - ≤ −23 (stretch −30)
-     - −31.9
-     - −37.6
-     - −43.4
-     - −57.7
+     - −46.3
+     - −27.2
+     - −29.5
+     - −31.2
      - extracted
-     - met, stretch met
+     - met, stretch not met at slow_hot and fast_cold
    * - small_input_doubling, 400 mVpp
      - 64
      - 64
@@ -242,15 +242,15 @@ its row.
      - met
    * - small_input_duty, 400 mVpp (%)
      - 45 to 55
-     - 48.91 to 49.40
-     - 50.24 to 50.58
-     - 49.94 to 50.42
-     - 49.49 to 50.48
+     - 49.61 to 50.02
+     - 51.18 to 51.58
+     - 48.71 to 49.13
+     - 50.48 to 51.31
      - extracted
      - met
    * - untrimmed_duty_3sigma, 30 samples (points)
      - ±6
-     - −4.16 to +2.06
+     - −3.39 to +3.35
      - —
      - —
      - —
@@ -258,7 +258,7 @@ its row.
      - met
    * - power (uW)
      - ≤ 200 (stretch 80)
-     - 143.7
+     - 143.8
      - —
      - —
      - —
@@ -266,7 +266,7 @@ its row.
      - met, stretch not met
    * - trim_range_high, ``dly`` 0 (%)
      - ≥ 60
-     - 68.43
+     - 69.09
      - —
      - —
      - —
@@ -274,7 +274,7 @@ its row.
      - met
    * - trim_range_low, ``dly`` 15 (%)
      - ≤ 40
-     - 35.37
+     - 36.04
      - —
      - —
      - —
@@ -290,28 +290,28 @@ its row.
      - met
    * - amplifier_stability (degrees)
      - ≥ 60
-     - 69.8
-     - 66.0
-     - 67.6
-     - 67.0
+     - 62.1
+     - 62.1
+     - 62.6
+     - 56.0
      - extracted
-     - met
+     - not met at slow_cold
    * - startup (us)
      - ≤ 5
-     - 4.30
-     - 5.47
-     - 3.20
-     - 4.63
+     - 2.36
+     - 4.43
+     - 2.76
+     - 3.47
      - extracted
-     - not met at slow_hot, met at the other corners
+     - met
    * - model_agreement (points)
      - ≤ 0.5
-     - 0.16
-     - 0.91
-     - 0.20
-     - 0.66
+     - 0.21
+     - 0.47
+     - 0.09
+     - 0.81
      - model and extracted
-     - not met at slow_hot and slow_cold, best 0.16 at tt
+     - not met at slow_cold
    * - auto_trim (%)
      - 48 to 52
      - 49.06 to 49.40
@@ -395,23 +395,23 @@ the following table.
      - Status
    * - servo_residual, ``qd`` after ±4 sigma steps (%)
      - 49.7 to 50.3
-     - 50.08 to 50.12
-     - 49.76 to 50.35
-     - 50.06 to 50.07
-     - 50.23 to 50.42
+     - 50.01 to 50.15
+     - 49.79 to 50.47
+     - 50.04 to 50.09
+     - 50.15 to 50.50
      - extracted
      - not met at slow_hot and slow_cold
    * - servo_settling (us)
      - ≤ 3.4
-     - 2.57
+     - 2.88
      - 3.45
-     - 1.94
+     - 2.00
      - 3.46
      - extracted
      - not met at slow_hot and slow_cold
    * - servo_power (uW)
      - ≤ 10
-     - 7.44
+     - 7.16
      - —
      - —
      - —
@@ -427,7 +427,7 @@ the following table.
      - met
    * - servo_start (us)
      - ≤ 0.5
-     - 0.473
+     - 0.474
      - 0.495
      - 0.494
      - 0.398
@@ -436,11 +436,11 @@ the following table.
    * - servo_recovery, 20 MHz (us)
      - ≤ 5
      - —
-     - 2.71
+     - 5.2 (run's end)
      - —
      - —
      - extracted
-     - met
+     - not met
    * - input_absent, edges
      - 0
      - —
@@ -453,13 +453,13 @@ the following table.
      - ≤ 5
      - —
      - —
-     - 4.89
-     - 5.5 (run's end)
+     - 2.48
+     - 3.66
      - extracted
-     - not met at slow_cold
+     - met
    * - untrimmed_alternation, 30 samples (points)
      - ≤ 3
-     - up to 2.10
+     - up to 1.73
      - —
      - —
      - —

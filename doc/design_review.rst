@@ -150,17 +150,18 @@ is named.
      - High
      - The servo compares two equally filtered sides, refers its capacitor
        to the replica's ``trip`` and clamps the correction near 47 mV. The
-       doubler starts at every corner (failure notes 5.5 and 5.12), in
-       4.30 us at tt and 5.47 us at slow_hot, where the row is still
-       missed (failure note 5.14).
-     - ``startup`` row (pending at slow_hot)
+       doubler starts at every corner (failure notes 5.5, 5.12 and 5.15),
+       in 2.36 us at tt and 4.43 us at slow_hot (CI of commit 90125e8).
+     - ``startup`` row
    * - 13. A loop probe at ``bias_dl`` reads the phase margin high.
      - Medium
      - Tones are injected in series at the servo's input, and the bench
        corrects for the complement inverter that a tone cannot pass.
-     - ``amplifier_stability`` row (``amplifier_loop`` bench): 69.8° at
-       tt and 66.0° at slow_hot with the bias of failure note 5.12, met at
-       every corner
+     - ``amplifier_stability`` row (``amplifier_loop`` bench): 62.1° at
+       tt and slow_hot, 62.6° at fast_cold and 56.0° at slow_cold (CI of
+       commit 90125e8), missed at slow_cold and pending; the 66 to 70°
+       recorded before came from runs whose servo was held at their start
+       (failure note 3.16)
    * - 14. The servo's offset is divided by the divider ratio.
      - Medium
      - Complement comparison at ratio 0.5. The input pair alone gives about
@@ -243,17 +244,20 @@ resolution, which is not yet changed.
        diode of 32 units is fed from the reference, and a kick pulls
        ``vbp`` down until a mirrored ready comparator trips (failure notes
        5.5 and 5.12). The start-up bench prints whether its last
-       microsecond is doubled and saves the bias, release, correction and
-       ``qd`` nodes, and ``servo_start`` ramps the bias alone. The doubler
-       starts and doubles at every corner; the start is 5.47 us at slow_hot
-       (note 5.14).
+       microsecond is doubled and saves the bias, release, correction,
+       gate and ``qd`` nodes, and ``servo_start`` ramps the bias alone. The
+       doubler starts and doubles at every corner, within 2.36 to 4.43 us
+       (note 5.15).
      - ``startup_doubled`` and ``servo_start`` rows, the planted fault
-       ``servo_no_kick``, ``startup`` row (pending at slow_hot)
+       ``servo_no_kick``, ``startup`` row
    * - 22. The correction can leave the triangle, and nothing pulls it back.
      - High
-     - No watchdog resets the correction (finding 28). With the bias up the
-       servo pulls back from either clamp with 4 sigma of offset in 2.7 us
-       at slow_hot and 20 MHz.
+     - No watchdog resets the correction (finding 28). From a clamp with
+       4 sigma of offset on the same side at slow_hot and 20 MHz the live
+       servo pulls back at only 15 to 20 mV/us, and ``qd`` is still stuck
+       at the 5.2 us run's end. The 2.7 us recorded before came from a run
+       that the bench's own start reset to zero correction (failure note
+       3.16). The row is pending.
      - ``servo_recovery`` row (slow_hot, 20 MHz, ``servo.tcl -recovery``),
        ``input_return`` rows
    * - 23. The bench library's error check never fires, because ``\b`` is a
@@ -272,8 +276,10 @@ resolution, which is not yet changed.
      - Medium
      - The CPU time of CI is recorded in the README. The no-input run is
        replaced by a shorter one from a settled state at two corners, and
-       the bias start bench runs in about 15 s. CI still takes 192 CPU
-       minutes (clean-clone run of commit dc19e92).
+       the bias start bench runs in about 15 s, and the model bench's window
+       is 16 input periods. CI took 164 CPU minutes on a clean clone of
+       commit 90125e8, under 180 and over 150; earlier runs of the same
+       work spread from 192 to 211.
      - README section 2.4, ``signoff/pending``
    * - 26. The servo's bias cannot settle within 0.5 us with 640 um2 of gate
        on ``vbp``.

@@ -282,7 +282,12 @@ stuck: from the clamp the live servo pulls the correction back at about
 15 to 20 mV/us (60 to 24 mV in the first 2 us). The output then sinks about
 15 nA (the drop across the zero resistor) while ``hio`` sits at 0.43 to
 0.55 V, so the up source that the upper clamp should cut off may still
-conduct; that was not traced further. Both rows are open again.
+conduct; that was not traced further. Both rows are open again. The
+planted fault that swaps the transconductor's inputs is no longer caught by
+``servo_balance_tt``: its zero-offset run starts the servo balanced, and the
+swapped loop stays at 49.99 % through 1.5 us. It had been caught through the
+hold and release at the bench's start. The same patch, aimed at
+``servo_residual_tt``, runs ``qd`` to a rail after the 4 sigma steps.
 
 4. Delay line
 =============

@@ -72,9 +72,9 @@ The real-number model `doubler_model` (`model/doubler_model.sv`, run in Icarus) 
 
 ## 2. Results
 
-Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit dc19e92, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/7 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
+Every row figure below comes from `signoff run signoff/doubler.toml` in `.ci/run` on a clean clone of commit 90125e8, with the delay element and the delay line extracted from their layouts and the other leaves simulated from their schematics with wire estimates. The codes are those of `trim/codes.csv`, found at 27 C and 1.2 V for each process (tt 1/1/8, ss 3/3/8, ff 5/5/8 as `thr_hi`/`thr_lo`/`dly`) and held at the corners.
 
-Sections 2.1, 2.3, 2.5, the sweep of section 2.6 and section 2.7 hold records made outside CI with the servo before its bias was rebuilt. They were not run again with the present servo, whose trim search gave the same codes at every process and passive corner (`trim/codes.csv`).
+Sections 2.1, 2.3, 2.5, the sweep of section 2.6 and section 2.7 hold records made outside CI with the servo before its bias was rebuilt and before the delay element was parked. They were not run again. The present circuit's trim search moved the ff code with bcs passives from 5/5/7 to 5/5/8 and gave the same codes at the other process and passive corners (`trim/codes.csv`).
 
 The specification's rows are given in the following table.
 
@@ -82,19 +82,19 @@ The specification's rows are given in the following table.
 |---|---|---|---|---|---|---|
 | doubling_tt | 64 | 64 | — | — | — | met |
 | doubling | 64 | 64 | 64 | 64 | 64 | met |
-| duty | 48 to 52 % | 49.01 to 49.39 | 50.26 to 50.61 | 49.97 to 50.45 | 49.52 to 50.41 | met |
-| spur_f0 | ≤ −28 dBc | −45.8 | −46.8 | −47.7 | −35.8 | met |
-| spur_4f0 | ≤ −23 dBc (stretch −30) | −31.9 | −37.6 | −43.4 | −57.7 | met, stretch met |
+| duty | 48 to 52 % | 49.64 to 50.04 | 51.22 to 51.61 | 48.76 to 49.10 | 50.47 to 51.34 | met |
+| spur_f0 | ≤ −28 dBc | −45.9 | −45.1 | −47.6 | −36.1 | met |
+| spur_4f0 | ≤ −23 dBc (stretch −30) | −46.3 | −27.2 | −29.5 | −31.2 | met, stretch missed at slow_hot and fast_cold |
 | small_input_doubling | 64 | 64 | 64 | 64 | 64 | met |
-| small_input_duty | 45 to 55 % | 48.91 to 49.40 | 50.24 to 50.58 | 49.94 to 50.42 | 49.49 to 50.48 | met |
-| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −4.16 to +2.06 (mean ± 3σ) | — | — | — | met |
-| power | ≤ 200 uW (stretch 80) | 143.7 | — | — | — | met, stretch missed |
-| trim_range_high | ≥ 60 % | 68.43 | — | — | — | met |
-| trim_range_low | ≤ 40 % | 35.37 | — | — | — | met |
+| small_input_duty | 45 to 55 % | 49.61 to 50.02 | 51.18 to 51.58 | 48.71 to 49.13 | 50.48 to 51.31 | met |
+| untrimmed_duty_3sigma | ±6 points at 3σ, 30 samples | −3.39 to +3.35 (mean ± 3σ) | — | — | — | met |
+| power | ≤ 200 uW (stretch 80) | 143.8 | — | — | — | met, stretch missed |
+| trim_range_high | ≥ 60 % | 69.09 | — | — | — | met |
+| trim_range_low | ≤ 40 % | 36.04 | — | — | — | met |
 | squarer_stability | ≥ 60° | 99.7 | 101.7 | 98.9 | 101.0 | met |
-| amplifier_stability | ≥ 60° | 69.8 | 66.0 | 67.6 | 67.0 | met |
-| startup | ≤ 5 us | 4.30 | 5.47 | 3.20 | 4.63 | missed at slow_hot (pending) |
-| model_agreement | ≤ 0.5 points | 0.16 | 0.91 | 0.20 | 0.66 | missed at slow_hot and slow_cold (pending) |
+| amplifier_stability | ≥ 60° | 62.1 | 62.1 | 62.6 | 56.0 | missed at slow_cold (pending) |
+| startup | ≤ 5 us | 2.36 | 4.43 | 2.76 | 3.47 | met |
+| model_agreement | ≤ 0.5 points | 0.21 | 0.47 | 0.09 | 0.81 | missed at slow_cold (pending) |
 | auto_trim_tt, auto_trim | 48 to 52 % | 49.06 to 49.40 | 50.26 to 50.67 | 49.86 to 50.72 | 49.98 to 50.01 | met in `make auto-trim` with the earlier servo, not run by CI (pending, section 2.7) |
 | logic_bench | 0 failures | 0 | — | — | — | met |
 | logic_reset | 0 unknown outputs | 0 | — | — | — | met |
@@ -106,25 +106,25 @@ The project's own rows are given in the following table.
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | Status |
 |---|---|---|---|---|---|---|
-| servo_residual | 49.7 to 50.3 % | 50.08 to 50.12 | 49.76 to 50.35 | 50.06 to 50.07 | 50.23 to 50.42 | missed at slow_hot and slow_cold (pending) |
-| servo_residual_tt | 49.7 to 50.3 % | 50.08 to 50.12 | — | — | — | met |
-| servo_balance_tt | 49.7 to 50.3 %, no offset | 49.80 | — | — | — | met |
-| servo_settling | ≤ 3.4 us | 2.57 | 3.45 | 1.94 | 3.46 | missed at slow_hot and slow_cold (pending) |
-| servo_power | ≤ 10 uW | 7.44 | — | — | — | met |
+| servo_residual | 49.7 to 50.3 % | 50.01 to 50.15 | 49.79 to 50.47 | 50.04 to 50.09 | 50.15 to 50.50 | missed at slow_hot and slow_cold (pending) |
+| servo_residual_tt | 49.7 to 50.3 % | 50.01 to 50.15 | — | — | — | met |
+| servo_balance_tt | 49.7 to 50.3 %, no offset | 50.14 | — | — | — | met |
+| servo_settling | ≤ 3.4 us | 2.88 | 3.45 | 2.00 | 3.46 | missed at slow_hot and slow_cold (pending) |
+| servo_power | ≤ 10 uW | 7.16 | — | — | — | met |
 | startup_doubled | 1 (last microsecond doubled) | 1 | 1 | 1 | 1 | met |
-| servo_start | ≤ 0.5 us | 0.473 | 0.495 | 0.494 | 0.398 | met |
-| servo_recovery | ≤ 5 us, 20 MHz | — | 2.71 | — | — | met |
+| servo_start | ≤ 0.5 us | 0.474 | 0.495 | 0.494 | 0.398 | met |
+| servo_recovery | ≤ 5 us, 20 MHz | — | 5.2 (run's end, `qd` stuck) | — | — | missed (pending) |
 | input_absent | 0 edges | — | — | 0 | 0 | met |
-| input_return | ≤ 5 us | — | — | 4.89 | 5.5 (run's end) | missed at slow_cold (pending) |
-| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 2.10 (mean + 3σ) | — | — | — | met |
+| input_return | ≤ 5 us | — | — | 2.48 | 3.66 | met |
+| untrimmed_alternation | ≤ 3 points at 3σ, 30 samples | up to 1.73 (mean + 3σ) | — | — | — | met |
 
-The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.38 and 49.87 % at every corner, and at 27 C and 1.2 V the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) and its smallest code step 0.28 ns at ff (0.49 ns at tt, 0.79 ns at ss, own row `line_step`, at least 0.1 ns) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Five planted faults are caught: the servo's swapped inputs fail `servo_balance_tt`, the servo's bias without its start-up kick fails `servo_start` at every corner (0.88 to 1.27 us in `signoff sim` runs), a removed substrate tie in the delay element fails the LU.b rule, the code lanes of bits 2 and 3 crossed at the line's first switch pair, rebuilt by `make layout` in the copy, fail `line_step` (−1.93 ns at tt, and the per-code delays that the model reads move), and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
+The two drawn cells are signed off on their own configurations in the same run (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`): zero DRC errors, LVS matched, the element's own `quad` between 49.58 and 49.95 % at every corner, and at 27 C and 1.2 V the line's span 6.33 ns at ff (10.45 ns at tt, 16.63 ns at ss) and its smallest code step 0.28 ns at ff (0.49 ns at tt, 0.79 ns at ss, own row `line_step`, at least 0.1 ns) after extraction. The project's rule script finds no LU.b or wide-metal spacing fault on either cell. Six planted fault entries are run and five are caught. The servo's swapped inputs no longer fail `servo_balance_tt`, whose zero-offset run now starts the servo balanced, and the swapped loop stays at 49.99 % through its 1.5 us (listed in `signoff/pending`; `doc/failures.rst`, section 3.16); the same patch fails `servo_residual_tt`, with `qd` at a rail after the 4 sigma steps. Also caught: the servo's bias without its start-up kick fails `servo_start` at every corner (0.88 to 1.27 us in `signoff sim` runs), a removed substrate tie in the delay element fails the LU.b rule, the code lanes of bits 2 and 3 crossed at the line's first switch pair, rebuilt by `make layout` in the copy, fail `line_step` (−1.93 ns at tt, and the per-code delays that the model reads move), and a controller that keeps the trial bit on the wrong answer of the detector fails `logic_bench`.
 
-The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual and settling rows at slow_hot and slow_cold.
+The servo holds the quadrature clock against the amplifier-to-replica mismatch that made the first circuit's untrimmed error 38 points at 3 sigma. It misses its own residual and settling rows at slow_hot and slow_cold, its loop's phase margin at slow_cold (56.0° against 60) and the recovery from a clamp at slow_hot: from the clamp with 4 sigma of offset at 20 MHz it pulls the correction back at 15 to 20 mV/us, and `qd` is still stuck at the 5.2 us run's end. Until commit 90125e8 the servo benches started with one beat node of the activity detector at vss, which read as a missing edge and held the servo, with its correction reset to zero, for its first 0.85 us. That hold gave the recovery run the 2.71 us and the loop bench the 66 to 70° recorded before (`doc/failures.rst`, section 3.16).
 
-The doubler starts after a 1 us supply ramp at every corner, with the last microsecond of the start-up run doubled. The servo's bias takes its cascode gate from the reference string, drives 20 um² mirror units from a 32-unit diode fed by the reference, and pulls `vbp` down with a kick until a ready comparator trips, so both bias legs are within 5 % of their final current 0.40 to 0.50 us after vdd reaches 1.08 V (`doc/failures.rst`, sections 5.5 and 5.12). The first servo's bias rested at zero current after a ramp, which the whole-circuit benches, starting from an operating point, never showed. The start takes 5.47 us at slow_hot against 5, because the servo is released while the coupling network is still settling and its correction first runs about 23 mV away from its final value (section 5.14). The 20 um² units raised the untrimmed alternation from 1.55 to 2.10 points at 3 sigma, inside its 3-point row, and moved the loop's crossover down to 148 to 332 kHz, where the phase margin is 66 to 70°.
+The doubler starts after a 1 us supply ramp at every corner, in 2.36 us at tt and 4.43 us at slow_hot, with the last microsecond of the start-up run doubled. The servo's bias takes its cascode gate from the reference string, drives 20 um² mirror units from a 32-unit diode fed by the reference, and pulls `vbp` down with a kick until a ready comparator trips, so both bias legs are within 5 % of their final current 0.40 to 0.50 us after vdd reaches 1.08 V (`doc/failures.rst`, sections 5.5 and 5.12). The first servo's bias rested at zero current after a ramp, which the whole-circuit benches, starting from an operating point, never showed. While the servo is held, its release parks the delay element's coupling network on `trip` through the string's tap `rb7`, and the release waits 35 to 50 input cycles, by which time the squarer's own coupling has settled after the ramp: at slow_hot the duty of `sq` rises from 28 % at 0.75 us to 49.8 % at 3 us, and with half that count the servo started against that drift and the start took 5.43 us (section 5.15). The 20 um² units moved the loop's crossover to 228 to 359 kHz, where the phase margin is 62 to 63°, and 56° at slow_cold.
 
-The `input_return` bench starts from a settled state, stops the sine for 2.5 us at a zero crossing and returns it. With the crystal stopped `clk_out` makes no edge at slow_cold and fast_cold. After the return every cycle is inside 48 to 52 % after 4.89 us at fast_cold, but at slow_cold the output is still undoubled at the run's end, 5.5 us after the return. The missing-edge detector holds the servo within about 100 ns of the last edge, while the delay element's coupling network is not parked, and at slow_cold its kick pushes the held correction past the triangle's peak (section 5.14).
+The `input_return` bench starts from a settled state, stops the sine for 2.5 us at a zero crossing and returns it. With the crystal stopped `clk_out` makes no edge at slow_cold and fast_cold. After the return every cycle is inside 48 to 52 % after 2.48 us at fast_cold and 3.66 us at slow_cold. The missing-edge detector holds the servo about 0.35 us after the sine stops at slow_cold, more than the two periods at 12 MHz of the plan (`signoff/pending`, `missing_edge`); the hold switches, five times wider than before, then return the correction to `trip` within a microsecond, and the parked coupling network settles in about 0.15 us instead of driving the held correction past the triangle, as it did before the park (5.5 us, output undoubled; section 5.15).
 
 The logic rows come from the same run. `logic` runs the controller's reset test in Icarus and its closed loop around the model at the model's parameters for each corner (`model/corners/`), where the search ends on the static code of each corner (8, 8, 7, 8) and every cycle after `done` is inside 48 to 52 % in the model. `flow` routes the controller through the kit's stock OpenROAD flow with slow and fast Liberty on a 60 by 60 um core.
 
@@ -216,21 +216,21 @@ A whole-circuit run starts from a chain of short segments. The first starts from
 
 | Run | CPU time | Budget |
 |---|---|---|
-| whole-circuit run (`doubler`, `doubler_small`), 32 cycles | 187 to 191 s a run on average | 90 s |
-| one `untrimmed` sample, 16 cycles | 135 s on average (4052 s for 30) | 90 s |
-| `trim_range`, two codes | 281 s | 180 s |
-| `startup` | 256 s on average | 120 s |
-| `amplifier_loop` | 260 s on average | 180 s |
-| `servo`, two 3.6 us runs | 223 s on average | 60 s |
-| `servo_zero` | 45 s | 60 s |
-| `servo_recovery`, two 5.2 us runs at 20 MHz | 228 s | 60 s |
-| `servo_start` (bias alone, 2.5 us) | 11 s | 30 s |
-| `input_return`, 8.5 us from a settled start | 282 s on average | |
-| `delay_element`, `delay_line` (drawn cells' own runs) | 20 and 25 s | 30 s |
-| `model`, block benches, servo, model and one 32-cycle run | 344 s on average | |
-| `flow` (OpenROAD) | 102 s | |
+| whole-circuit run (`doubler`, `doubler_small`), 32 cycles | 152 to 153 s a run on average | 90 s |
+| one `untrimmed` sample, 16 cycles | 115 s on average (3446 s for 30) | 90 s |
+| `trim_range`, two codes | 228 s | 180 s |
+| `startup` | 260 s on average | 120 s |
+| `amplifier_loop` | 228 s on average | 180 s |
+| `servo`, two 3.6 us runs | 186 s on average | 60 s |
+| `servo_zero` | 38 s | 60 s |
+| `servo_recovery`, two 5.2 us runs at 20 MHz | 147 s | 60 s |
+| `servo_start` (bias alone, 2.5 us) | 10 s | 30 s |
+| `input_return`, 8.5 us from a settled start | 289 s on average | |
+| `delay_element`, `delay_line` (drawn cells' own runs) | 19 and 24 s | 30 s |
+| `model`, block benches, servo, model and one 16-cycle run | 258 s on average | |
+| `flow` (OpenROAD) | 92 s |
 
-The whole-circuit runs miss their budget by about two times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the 190 PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). The figures in the table above are the time from each run's start to its log's end in `.ci/run` on a clean clone of commit dc19e92, where signoff ran one ngspice thread a core, so they stand for CPU time. That run took 1764 s (29.4 minutes) and 11526 s of user CPU time (192 CPU minutes) on 8 cores and closed with 116 passed, 0 failed (`SIGNOFF PASS` for `dbl_delay` and `dbl_line`, `SIGNOFF OPEN` for `doubler`). That is over the 150 CPU minutes that a 2-core machine needs and over the 180-minute ceiling (`signoff/pending`, `ci_cpu`). The 30 untrimmed samples take 36 % of it, the four `model` runs 12 % and the four `amplifier_loop` runs 9 %. A 1 ns maximum time step took the same CPU time as 0.3 ns, and a start at the servo's zero drive, which would have let the lead shrink from 16 to 4 periods, left more mismatch samples unsettled than the 50 % start (sections 3.13 and 3.14), so no cut has been made.
+The whole-circuit runs miss their budget by about 1.7 times. Each Newton iteration of the circuit costs about 1.2 ms, most of it in the PSP transistors, and the circuit takes about 9,400 time points a microsecond (`doc/failures.rst`, section 3.14). The figures in the table above are the time from each run's start to its log's end in `.ci/run` on a clean clone of commit 90125e8, where signoff ran one ngspice thread a core, so they stand for CPU time. That run took 1531 s (25.5 minutes) and 9846 s of user CPU time (164 CPU minutes) on 8 cores. That is under the 180-minute ceiling and over the 150 CPU minutes that a 2-core machine needs (`signoff/pending`, `ci_cpu`). The same work took 192 to 211 CPU minutes in the runs of the previous circuit; the only cut since then is the `model` bench's window, 16 input periods in place of 32 (about 55 s a corner), so most of the drop is the machine's own spread and is not counted on. The 30 untrimmed samples take 36 % of it, the four `startup` runs 11 %, the four `model` runs 11 % and the four `amplifier_loop` runs 9 %. A 1 ns maximum time step took the same CPU time as 0.3 ns, a start at the servo's zero drive, which would have let the lead shrink from 16 to 4 periods, left more mismatch samples unsettled than the 50 % start, a 12-period lead left one of the 30 samples unsettled, and trapezoidal integration with `trtol=5` saves 12 % at about gear's accuracy but would move every recorded code and figure and drop the integration that cured the kit's time-step failures (sections 3.2, 3.13 and 3.14).
 
 ### 2.6 Model agreement and input sweep
 
