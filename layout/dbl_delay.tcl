@@ -216,7 +216,6 @@ for {set row 0} {$row < 10} {incr row} {
     set centre [expr {($bottom + $upper) / 2.0}]
     lappend ends [list $centre [expr {$left + 0.15}] [expr {$right - 0.15}]]
 }
-set bias_ends $ends
 for {set row 1} {$row < 8} {incr row} {
     lassign [lindex $ends $row] y1 left1 right1
     lassign [lindex $ends [expr {$row + 1}]] y2
@@ -284,8 +283,8 @@ draw::label park metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y
 # short to hold a pad of its own.
 lassign [dict get $rows ends $park_tap] tap_lane_x tap_lane_top
 set tap_index [string range $park_tap 2 end]
-lassign [lindex $bias_ends $tap_index] tap_y1 tap_left tap_right
-lassign [lindex $bias_ends [expr {$tap_index + 1}]] tap_y2
+lassign [lindex $ends $tap_index] - tap_left tap_right
+lassign [lindex $ends [expr {$tap_index + 1}]] tap_y2
 set tap_x [expr {($tap_index % 2 ? $tap_right : $tap_left) - 0.04}]
 set tap_y [expr {$tap_y2 + 0.23}]
 set tap_drop_y [expr {$bus_y - 0.5}]
@@ -316,16 +315,18 @@ draw::label trip metal2 [expr {$trip_x - 0.1}] [expr {$trip_y - 0.2}] [expr {$tr
 # gap between two of them, and on the hold capacitor's own plate.
 set strap_low [expr {$hold_y - $hold_half + 0.5}]
 set hold_top  [expr {$hold_y + $hold_half - 0.5}]
+set strap_unit ""
 for {set row 0} {$row < 4} {incr row} {
     lassign [unit_centre 4 $row] x y
     set unit_low  [expr {$y - $unit_half + 0.5}]
     set unit_high [expr {$y + $unit_half - 0.5}]
     if {$strap_low + 1.0 <= $unit_high} {
         set strap_low [expr {max($strap_low, $unit_low)}]
+        set strap_unit $row
         break
     }
 }
-if {$strap_low + 1.0 > $hold_top} {
+if {$strap_unit eq "" || $strap_low + 1.0 > $hold_top} {
     error "hold capacitor strap at $strap_low um finds no ring unit beside the hold capacitor"
 }
 if {abs($strap_low + 0.5 - $tri_y) < 2.0} {
