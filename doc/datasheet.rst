@@ -94,7 +94,12 @@ through equal 1.5 MOhm rhigh strings onto equal 0.8 pF cmim capacitors over
 8 periods of ``sq``, compares the two in a StrongARM comparator as the
 controller's ``strobe`` falls, and gives the controller one bit, set when
 the output duty is above 50 %. Its figures from the ``detector`` bench
-(schematic) are given in the following table.
+(schematic) are given in the following table. The offsets hold for the
+bench's drive of ``clk_out``, the last two stages of the XOR's driver, with
+the window opening and closing at a rising edge of ``clk_out``. The
+integrators' difference ripples within each output cycle, so at other strobe
+phases and with other drivers the decision threshold moves by tenths of a
+point.
 
 .. list-table::
    :header-rows: 1
@@ -549,10 +554,13 @@ after reset. The squarer's codes stay on their pins.
 5.2 Codes
 ---------
 
-The recorded codes are given in the following table. The sq duty is the
-squarer bench's figure at the chosen thresholds, and the output duty and
-the period alternation are the whole circuit's over 16 input periods at the
-trim condition (schematic leaves and extracted core, as in section 4.1).
+The codes are those of the trim record ``trim/codes.csv``, written by
+``make trim`` at commit 87f26d4 on the cell netlists as they stand (the
+record holds their hash), and are given in the following table with that
+record's figures. The sq duty is the squarer bench's figure at the chosen
+thresholds, and the output duty and the period alternation are the whole
+circuit's over 16 input periods at the trim condition (schematic leaves and
+extracted core, as in section 4.1).
 
 .. list-table::
    :header-rows: 1
@@ -570,36 +578,36 @@ trim condition (schematic leaves and extracted core, as in section 4.1).
      - 1
      - 8
      - 49.988
-     - 49.202
-     - 0.434
+     - 49.849
+     - 0.382
    * - ss, wcs (slow_hot, slow_cold)
      - 3
      - 3
      - 8
      - 49.997
-     - 48.815
-     - 0.214
+     - 49.673
+     - 0.239
    * - ff, bcs (fast_cold)
      - 5
      - 5
-     - 7
+     - 8
      - 50.011
-     - 51.000
-     - 0.219
+     - 49.497
+     - 0.151
    * - ss, bcs (crossing)
      - 2
      - 2
      - 8
      - 50.016
-     - 49.280
-     - 0.054
+     - 50.005
+     - 0.030
    * - ff, wcs (crossing)
      - 6
      - 6
      - 8
      - 49.993
-     - 49.841
-     - 0.029
+     - 50.461
+     - 0.012
 
 The output duty against ``dly`` at tt is shown in the figure below, with the
 squarer at 1/1. The model's line comes from the model at the block
@@ -624,7 +632,8 @@ gap grows with the code to 0.49 points at code 15.
 The whole doubler was also run, outside CI, at the crossings of the
 specification's ranges with each process's code (``make trim-crossings`` on
 the cells as of commit bf421cc, core extracted). The results are given in
-the following table.
+the following table. The fast_hot_low row was recorded at 5/5/7, which is no
+longer the ff code (5/5/8, section 5.2).
 
 .. list-table::
    :header-rows: 1

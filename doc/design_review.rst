@@ -322,3 +322,9 @@ resolution, which is not yet changed.
      - The input-return bench starts from a settled state, keeps the
        absence to 2.5 us and runs at slow_cold and fast_cold.
      - Run times in the README
+   * - 31. The datasheet's code table gave ff at 5/5/7, one code short,
+       and the detector's offsets named no driver or strobe phase.
+     - Medium
+     - The table follows the trim record, and both offset tables state
+       their conditions.
+     - ``trim/codes.csv``, ``detector`` bench

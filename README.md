@@ -57,7 +57,7 @@ The controller `dly_trim` (`rtl/dly_trim.sv`) is synthesisable SystemVerilog, cl
 | `dly[3:0]` | out | code to the delay line |
 | `done` | out | the search has ended |
 
-The duty detector `dbl_detect` (`cells/dbl_detect.spice`) is on transistors. A small inverter makes the complement of `clk_out`, and two equal inverters drive the true and complement waves into equal 1.5 MOhm rhigh strings and 0.8 pF cmim integrators (τ = 1.2 us). While `clear` is high both integrators are held at vdd, and the drives keep running so that each string holds the same ripple charge at both ends of the window. A StrongARM comparator, precharged while `strobe` is high, compares the two integrators as `strobe` falls, and an SR latch holds `higher`. The block figures from the `detector` bench (schematic) are given in the following table.
+The duty detector `dbl_detect` (`cells/dbl_detect.spice`) is on transistors. A small inverter makes the complement of `clk_out`, and two equal inverters drive the true and complement waves into equal 1.5 MOhm rhigh strings and 0.8 pF cmim integrators (τ = 1.2 us). While `clear` is high both integrators are held at vdd, and the drives keep running so that each string holds the same ripple charge at both ends of the window. A StrongARM comparator, precharged while `strobe` is high, compares the two integrators as `strobe` falls, and an SR latch holds `higher`. The block figures from the `detector` bench (schematic) are given in the following table. The offsets hold for the bench's drive of `clk_out`, the last two stages of the XOR's driver, with the window opening and closing at a rising edge of `clk_out`. The integrators' difference ripples within each output cycle, so at other strobe phases and with other drivers the decision threshold moves by tenths of a point.
 
 | Corner | Offset | Gain | Power | Wrong decisions in 10 steps | Decision time |
 |---|---|---|---|---|---|
@@ -180,7 +180,7 @@ The block benches were run once at the crossings of the specification's ranges t
 
 Every block works at the crossings. The servo misses its own residual and settling rows there as it does at slow_hot, and those rows stay open.
 
-`make trim-crossings` was then run on the cell netlists and the segment start as they stand from commit bf421cc. It found codes of their own for passives against transistors at 27 C and 1.2 V, 2/2/8 for ss with bcs passives and 6/6/8 for ff with wcs passives (`thr_hi`/`thr_lo`/`dly`, in `trim/codes.csv`), ran the block benches again with the same figures as above, and ran the whole doubler at each crossing with that process's code, as given in the following table (`trim/crossings.txt`).
+`make trim-crossings` was then run on the cell netlists and the segment start as they stand from commit bf421cc. It found codes of their own for passives against transistors at 27 C and 1.2 V, 2/2/8 for ss with bcs passives and 6/6/8 for ff with wcs passives (`thr_hi`/`thr_lo`/`dly`, in `trim/codes.csv`), ran the block benches again with the same figures as above, and ran the whole doubler at each crossing with that process's code, as given in the following table (`trim/crossings.txt`). The fast_hot_low row was recorded at 5/5/7, which is no longer the ff code (5/5/8, section 2).
 
 | Crossing | Code | Duty | Alternation | spur_f0 | spur_4f0 |
 |---|---|---|---|---|---|
